@@ -1,0 +1,45 @@
+PYTHON_VENV := .venv
+PYTHON := $(PYTHON_VENV)/bin/python
+export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
+CORNER ?= tt_027C_1v80
+RUN := build/signoff/wake/spec
+
+.PHONY: all setup tables test signoff wake tail phases clean
+
+all: tables cosim
+
+include rtl/cosim.mk
+
+setup: $(PYTHON_VENV)/.done
+
+$(PYTHON_VENV)/.done: requirements.txt
+	python3 -m venv $(PYTHON_VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+tables: build/gmid/.done
+
+build/gmid/.done: sizing/sweep_gmid.py | setup
+	$(PYTHON) sizing/sweep_gmid.py --out build/gmid
+	touch $@
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit $$?; \
+	done
+
+# the chain at one corner, waking on the word, with a plot of DATA and WAKE
+wake: setup all
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNER)
+	$(PYTHON) doc/plot_chain.py $(RUN)/chain_3mv/$(CORNER)/chain.txt doc/chain_3mv.png
+
+# ringing tail in low range at three field strengths
+tail: setup all
+	signoff sim signoff/wake.toml chain_300mv --corner $(CORNER) --at peak=30m,100m,300m
+
+clean:
+	rm -rf build

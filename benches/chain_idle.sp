@@ -1,0 +1,27 @@
+chain_idle: analog supply current with no carrier, high range, whole chain on transistors
+.param vdd=1.8 vddd=1.8
+.include $ROOT/cells/wake_rx.spice
+.include $ROOT/benches/stimulus.spice
+
+VDDA vdda 0 {vdd}
+IREF vdda iref 20n
+VRANGE range_source 0 {vdd}
+RRANGE range_source range 1k
+CRANGE range 0 50f
+xrx vdda 0 inp inn vcm iref range data wake_rx
+xcoil inp inn vcm env coil emf=0
+VENV env 0 0
+CDATA data 0 5f
+
+* the average is taken from a transient after settling, since a failed operating point
+* would fall back to a transient one without saying so
+.tran 1u 3m 0 2u
+.meas tran current_avg avg i(VDDA) from=2m to=3m
+.meas tran data_max max v(data) from=2m to=3m
+.control
+save i(VDDA) v(data)
+run
+let current_ua = -current_avg * 1e6
+print current_ua
+.endc
+.end

@@ -1,0 +1,55 @@
+* bourn-wake bias distribution
+.subckt bias VDDA VSS IREF RANGE VCM IAMP IDET IRES ISLC IDLT
+
+* range inverter
+XMI1 RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only, no static current
+XMI2 RANGE_B RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for a centred trip point
+
+* nmos master, self-cascode, 20 nA from IREF
+* unit of 5 nA: a 0.5/8 bottom in triode under a 2/2 top in saturation, density ratio 16, so the
+* bottom drain sits about UT ln 17 (75 mV) up and an output complies down to about 0.2 V.
+* ratios are set by m because narrow devices do not scale with W in this kit
+XMN0T IREF IREF NS0 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ four units
+XMN0B NS0 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+
+* nmos outputs
+XMN1T PG IREF NS1 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ pmos master feed, 10 nA
+XMN1B NS1 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+XMN2T ISLC IREF NS2 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ slicer reference, 20 nA
+XMN2B NS2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+XMN3T IDLT IREF NS3 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ slicer delta, 10 nA in both ranges
+XMN3B NS3 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+XMN4S IDLT RANGE_B ND4 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-range switch
+XMN4T ND4 IREF NS4 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 $ 90 nA more in low range, delta ten times
+XMN4B NS4 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=18
+
+* pmos master, self-cascode, 10 nA
+* unit of 5 nA: 1/8 bottom under a 4/2 top, density ratio 16 as in the nmos unit
+XMP0T PG PG PS0 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
+XMP0B PS0 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+
+* pmos outputs
+XMP1T IAMP PG PS1 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ amplifier reference, 20 nA
+XMP1B PS1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMP2T IDET PG PS2 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector sink, 5 nA in both ranges
+XMP2B PS2 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3S IDET RANGE PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-range switch
+XMP3T PD3 PG PS3 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 $ 45 nA more in low range
+XMP3B PS3 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
+XMP4T IRES PG PS4 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector resistor replicas, 5 nA
+XMP4B PS4 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP5T VCM PG PS5 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ common-mode generator, 10 nA
+XMP5B PS5 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+
+* common mode for the coil centre tap
+* two stacked nfet diodes track the stage-1 pair VGS with body effect plus its tail headroom
+XMV1 VCM VCM VM1 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ upper diode, body effect as in the pair
+XMV2 VM1 VM1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lower diode stands for the tail
+
+* estimated wire loads, removed once drawn
+CW1 RANGE_B VSS 2f
+CW2 PG VSS 5f
+CW3 NS0 VSS 1f
+CW4 PS0 VSS 1f
+CW5 VM1 VSS 1f
+.ends bias

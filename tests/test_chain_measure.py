@@ -1,0 +1,109 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import chain_measure  # noqa: E402
+from chain_measure import MeasureError, farthest_from_one, measure  # noqa: E402
+
+VDD = 1.8
+STEP = 1e-6
+
+
+def pulse_train(time, edges):
+    """1.8 V between each pair of (rise, fall) times, with 0.5 us edges."""
+    signal = np.zeros_like(time)
+    for rise, fall in edges:
+        signal += np.clip((time - rise) / 0.5e-6, 0, 1) * np.clip((fall - time) / 0.5e-6 + 1, 0, 1)
+    return VDD * np.clip(signal, 0, 1)
+
+
+def write(path, bursts, up, tail, wake_times, columns=None):
+    time = np.arange(0, 3e-3, STEP)
+    envelope = pulse_train(time, bursts) / VDD
+    data = pulse_train(time, [(start + delay_up, end + delay_tail) for (start, end), delay_up, delay_tail in zip(bursts, up, tail)])
+    waves = {"v(env)": envelope, "v(data)": data}
+    for index, times in enumerate(wake_times):
+        waves[f"v(wake{index})"] = pulse_train(time, [(t, t + 62.5e-6) for t in times])
+    names = columns or list(waves)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *names]) + "\n")
+        for index, t in enumerate(time):
+            handle.write(" ".join([f"{t:.9e}", *(f"{waves[name][index]:.6e}" for name in names)]) + "\n")
+    return path
+
+
+BURSTS = [(0.5e-3, 1.0e-3), (1.5e-3, 1.75e-3)]
+
+
+def test_known_timing(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 100e-6], [[2e-3]] * 4)
+    figures = measure(path, VDD / 2)
+    assert figures["t_up_us"] == pytest.approx(40, abs=1)
+    assert figures["t_tail_us"] == pytest.approx(100, abs=1)
+    assert figures["wakes"] == 1 and figures["missed_bursts"] == 0 and figures["bursts"] == 2
+
+
+@pytest.mark.parametrize("up, tail", [([30e-6, 60e-6], [80e-6, 120e-6]), ([60e-6, 30e-6], [120e-6, 80e-6])])
+def test_worst_in_either_order(tmp_path, up, tail):
+    figures = measure(write(tmp_path / "chain.txt", BURSTS, up, tail, [[2e-3]] * 4), VDD / 2)
+    assert figures["t_up_us"] == pytest.approx(60, abs=1)
+    assert figures["t_tail_us"] == pytest.approx(120, abs=1)
+
+
+def test_tail_into_the_next_burst(tmp_path):
+    figures = measure(write(tmp_path / "chain.txt", BURSTS, [20e-6, 20e-6], [600e-6, 50e-6], [[2e-3]] * 4), VDD / 2)
+    assert figures["t_tail_us"] == pytest.approx(500, abs=1)
+
+
+def test_missed_burst(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [20e-6, 400e-6], [50e-6, 50e-6], [[2e-3]] * 4)
+    assert measure(path, VDD / 2)["missed_bursts"] == 1
+
+
+def test_wake_counts(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [20e-6] * 2, [50e-6] * 2, [[2e-3], [], [2e-3], [2.1e-3, 2.4e-3]])
+    figures = measure(path, VDD / 2)
+    assert (figures["wakes"], figures["wakes_min"], figures["wakes_max"]) == (0, 0, 2)
+
+
+@pytest.mark.parametrize("counts, worst", [([1, 1, 0, 1], 0), ([1, 0, 1, 1], 0), ([2, 1, 1, 1], 2), ([1, 1, 1, 3], 3),
+                                           ([1, 0, 2, 1], 0), ([1, 2, 0, 1], 0), ([1, 1, 1, 1], 1)])
+def test_farthest_from_one(counts, worst):
+    assert farthest_from_one(counts) == worst
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure(tmp_path / "absent.txt", VDD / 2)
+
+
+def test_missing_column(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [20e-6] * 2, [50e-6] * 2, [[2e-3]] * 3)
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2)
+
+
+def test_garbled_line(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [20e-6] * 2, [50e-6] * 2, [[2e-3]] * 4)
+    path.write_text(path.read_text() + "3e-3 0 x 0 0 0 0\n")
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2)
+
+
+def test_command_fails_without_a_supply(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [20e-6] * 2, [50e-6] * 2, [[2e-3]] * 4)
+    done = subprocess.run([sys.executable, chain_measure.__file__, str(path)], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0 and "supply" in done.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [20e-6] * 2, [50e-6] * 2, [[2e-3]] * 4)
+    done = subprocess.run([sys.executable, chain_measure.__file__, str(path), "--vdd", "1.8"], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "wakes = 1" in done.stdout.split("\n")
