@@ -4,7 +4,8 @@ export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 RUN := build/signoff/wake/spec
 
-.PHONY: all setup tables test signoff wake tail phases clean
+.PHONY: all setup tables test signoff wake tail phases headroom clean
+CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 
 all: tables cosim
 
@@ -39,7 +40,15 @@ wake: setup all
 
 # ringing tail in low range at three field strengths
 tail: setup all
-	signoff sim signoff/wake.toml chain_300mv --corner $(CORNER) --at peak=30m,100m,300m
+	signoff sim signoff/wake.toml chain_300mv --corner $(CORNER) --at peak=30m,100m,300m --out build/tail
+
+# word moved by thirds of the quarter period against the four correlator clocks
+phases: setup all
+	signoff sim signoff/wake.toml chain_3mv chain_300mv --corner $(CORNERS) --at offset=0,5.2u,10.4u --out build/phases
+
+# operating points of every block at the two extreme corners
+headroom: setup all
+	signoff sim signoff/wake.toml headroom --corner ss_000C_1v62,ff_070C_1v98 --out build/headroom
 
 clean:
 	rm -rf build

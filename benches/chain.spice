@@ -3,6 +3,10 @@
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/correlator.spice
 
+* the word starts on a clock edge, so clock 0 samples just after every chip edge
+* offset moves the word against all four clocks for the phase sweep
+.param offset=0 chip=250u period=62.5u q=20 start={1m+offset}
+
 * supplies and references
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -31,10 +35,11 @@ xcorr2 vddd 0 clk2 rst_n data wake2 correlator_dcosim_2
 xcorr3 vddd 0 clk3 rst_n data wake3 correlator_dcosim_3
 
 .tran 0.2u 6m 0 0.2u
-.meas tran input_peak max v(inp,inn) from={start+3*chip-50u} to={start+4*chip}
 .control
 save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3) v(inp) v(inn)
 run
+let input = v(inp) - v(inn)
+meas tran input_peak max input from=1.7m to=2m
 let input_peak_mv = input_peak * 1000
 print input_peak_mv
 set wr_singlescale

@@ -16,12 +16,13 @@ CDATA data 0 5f
 * the average is taken from a transient after settling, since a failed operating point
 * would fall back to a transient one without saying so
 .tran 1u 3m 0 2u
-.meas tran current_avg avg i(VDDA) from=2m to=3m
-.meas tran data_max max v(data) from=2m to=3m
 .control
 save i(VDDA) v(data)
 run
+meas tran current_avg avg i(VDDA) from=2m to=3m
+meas tran data_max max v(data) from=2m to=3m
 let current_ua = -current_avg * 1e6
-print current_ua
+let data_max_v = data_max
+print current_ua data_max_v
 .endc
 .end

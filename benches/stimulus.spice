@@ -3,12 +3,12 @@
 * centre-tapped coil with its tuning capacitor, off chip
 * the EMF sits in series with the winding resistance, so the coil is the source impedance
 .subckt coil INP INN CT ENV emf=150u frequency=125k q=20 capacitance=225p
-.param inductance={1/((2*pi*frequency)**2*capacitance)}
-.param resistance={2*pi*frequency*inductance/q}
+.param inductance={1/((2*3.141592654*frequency)**2*capacitance)}
+.param resistance={2*3.141592654*frequency*inductance/q}
 L1 INP N1 {inductance/2}
 R1 N1 E1 {resistance/2}
-B1 E1 CT v={emf/2*v(ENV)*sin(2*pi*frequency*time)}
-B2 CT E2 v={emf/2*v(ENV)*sin(2*pi*frequency*time)}
+B1 E1 CT v={emf/2*v(ENV)*sin(2*3.141592654*frequency*time)}
+B2 CT E2 v={emf/2*v(ENV)*sin(2*3.141592654*frequency*time)}
 R2 E2 N2 {resistance/2}
 L2 N2 INN {inductance/2}
 CT INP INN {capacitance}

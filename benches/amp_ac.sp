@@ -1,0 +1,73 @@
+amp_ac: carrier gain at 125 kHz in both ranges, loaded by the detector
+.param vdd=1.8
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/carrier_amp.spice
+.include $ROOT/cells/amp_stage.spice
+.include $ROOT/cells/envelope_detector.spice
+.include $ROOT/benches/tank.spice
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VSSAMP vss_amp 0 0 $ the amplifier current, IAMP included, returns here
+IREF vdda iref 20n
+VRANGE range_source 0 {vdd}
+RRANGE range_source range 1k
+CRANGE range 0 50f
+
+* coil, amplifier and its load
+xtank inp inn vcm tank
+xbias vdda 0 iref range vcm iamp idet ires islc idlt bias
+xamp vdda vss_amp inp inn range iamp outp outn carrier_amp
+xdet vdda 0 outp outn idet ires env ref envelope_detector
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(xamp.o1p) v(xamp.o1n) v(xamp.g2p) v(xamp.g2n) i(vssamp)
++ @m.xamp.x1.xm1.msky130_fd_pr__nfet_01v8[id] @m.xamp.x1.xm2.msky130_fd_pr__nfet_01v8[id]
++ @m.xamp.xmc1p.msky130_fd_pr__pfet_01v8[id] @m.xamp.xmc1n.msky130_fd_pr__pfet_01v8[id]
++ @m.xamp.x2.xm1.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xm2.msky130_fd_pr__nfet_01v8[id]
++ @m.xamp.xmc2p.msky130_fd_pr__pfet_01v8[id] @m.xamp.xmc2n.msky130_fd_pr__pfet_01v8[id]
+
+* bleed ratios and supply current, high range
+* the bleed and pair currents are read by device name, which holds on the schematic only
+op
+let side1 = @m.xamp.x1.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x1.xm2.msky130_fd_pr__nfet_01v8[id]
+let bleed1 = @m.xamp.xmc1p.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xmc1n.msky130_fd_pr__pfet_01v8[id]
+let side2 = @m.xamp.x2.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xamp.x2.xm2.msky130_fd_pr__nfet_01v8[id]
+let bleed2 = @m.xamp.xmc2p.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xmc2n.msky130_fd_pr__pfet_01v8[id]
+let b_stage1 = bleed1 / side1
+let b_stage2 = bleed2 / side2
+let amp_current_na = i(vssamp) * 1e9
+print b_stage1 b_stage2 amp_current_na
+
+* gain, high range
+ac lin 1 125k 125k
+let gain_high_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+print gain_high_db
+
+* coupling high-pass corner, -3 dB from the largest transfer in the sweep
+ac dec 20 10 1meg
+let coupling_db = db(v(xamp.g2p) - v(xamp.g2n)) - db(v(xamp.o1p) - v(xamp.o1n))
+let target = vecmax(coupling_db) - 3
+let index = 0
+let corner = 0
+while index < length(coupling_db) - 1
+  if coupling_db[index] < target
+    if coupling_db[index + 1] >= target
+      let share = (target - coupling_db[index]) / (coupling_db[index + 1] - coupling_db[index])
+      let corner = exp(ln(real(frequency[index])) + share * (ln(real(frequency[index + 1])) - ln(real(frequency[index]))))
+    end
+  end
+  let index = index + 1
+end
+let coupling_corner_hz = corner
+print coupling_corner_hz
+
+* gain, low range, same mismatch draw
+alter vrange dc = 0
+ac lin 1 125k 125k
+let gain_low_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+print gain_low_db
+let step_db = ac1.gain_high_db - gain_low_db
+print step_db
+.endc
+.end

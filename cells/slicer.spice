@@ -1,0 +1,91 @@
+* bourn-wake slicer
+.subckt slicer VDDA VSS ENV REF ISLC IDLT DATA
+
+* reference masters
+XMPM ISLC ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four 5 nA units, long for matching
+XMPD IDLT IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 2.5 nA a unit high range, 25 nA low
+
+* nmos bias line
+XMPN NG ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XMNN NG NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, 5 nA
+
+* pair tails
+XMT1 S1 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 nA, its mismatch enters only as R times the current error
+XMT2 S2 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+
+* threshold step
+* a copy of IDLT is injected at the ENV side and half of it crosses RD to the REF side, so the pair
+* balances with ENV exactly IDLT*RD/2 above the average, whatever the pair current
+XMI1 S1 IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated for independent draws against the master
+XMI2 S1 IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3 S1 IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI4 S1 IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=802 $ 0p35 variant, 800 kOhm, the narrowest for the length
+
+* input pair, each well tied to its own source
+XM1A D1 ENV S1 S1 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 144 um2 a side for 0.7 mV sigma
+XM1B D1 ENV S1 S1 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1C D1 ENV S1 S1 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1D D1 ENV S1 S1 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2A D2 AVG S2 S2 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2B D2 AVG S2 S2 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2C D2 AVG S2 S2 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2D D2 AVG S2 S2 sky130_fd_pr__pfet_01v8 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* mirror load
+XM3A D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 96 um2 a side, weak inversion
+XM3B D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3C D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4A D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4B D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4C D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clamp on D2
+* D2 would otherwise rise to the pair sources while ENV is above the threshold, and take about
+* 100 us to return when the carrier stops
+XMC D2 D2 D1 VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off at balance, where D2 equals D1
+
+* second stage
+XM5 O2 D2 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on D2 for speed, its offset divides by the first-stage gain
+XM6 O2 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA
+
+* current-limited output
+XMO1 OP ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA pull-up limit
+XMO2 DATA O2 OP VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO3 DATA O2 ON VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMO4 ON NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA pull-down limit
+
+* gate of the averaging resistors
+* MF and MD copy REF to Q at equal currents, so the replica's source sits at the level of the resistors
+XMPP P ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 nA, 5 nA each in MF and MD
+XMF VSS REF P P sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD Q Q P P sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNQ Q NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 nA, MD and the replica
+XMPR VG ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA
+XMR VG VG Q VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=104 $ 104 resistor units in parallel
+
+* averaging ladder
+* AVG = REF + k avg(ENV - REF) with k = 1/4, from 3 units above and 1 below (538 MOhm each), and a
+* time constant of 5 pF on 403 MOhm, about 2 ms. Few, narrow units are used because the junction
+* leakage of the ladder nodes pulls AVG below REF (0.4 mV at tt, 0.6 mV at ff, 70 C).
+XRA1 ENV VG RA1 VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA2 RA1 VG RA2 VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA3 RA2 VG AVG VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB1 AVG VG REF VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCA AVG REF sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, bottom plate on REF
+
+* estimated wire loads, removed once drawn
+CW1 S1 VSS 3f
+CW2 S2 VSS 3f
+CW3 D1 VSS 3f
+CW4 D2 VSS 3f
+CW5 O2 VSS 2f
+CW6 OP VSS 1f
+CW7 ON VSS 1f
+CW8 NG VSS 3f
+CW9 P VSS 1f
+CW10 Q VSS 2f
+CW11 VG VSS 3f
+CW12 AVG VSS 5f
+CW13 REF VSS 31f $ bottom plate of the 5 pF capacitor to substrate
+.ends slicer
