@@ -21,7 +21,7 @@ xamp vdda vss_amp inp inn range iamp outp outn carrier_amp
 xdet vdda 0 outp outn idet ires env ref envelope_detector
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xamp.o1p) v(xamp.o1n) v(xamp.g2p) v(xamp.g2n) i(vssamp)
+save v(inp) v(inn) v(outp) v(outn) v(xamp.o1p) v(xamp.o1n) v(xamp.g2p) v(xamp.g2n) v(xdet.gp) v(xdet.gn) i(vssamp)
 + @m.xamp.x1.xm1.msky130_fd_pr__nfet_01v8[id] @m.xamp.x1.xm2.msky130_fd_pr__nfet_01v8[id]
 + @m.xamp.xmc1p.msky130_fd_pr__pfet_01v8[id] @m.xamp.xmc1n.msky130_fd_pr__pfet_01v8[id]
 + @m.xamp.x2.xm1.msky130_fd_pr__nfet_01v8[id] @m.xamp.x2.xm2.msky130_fd_pr__nfet_01v8[id]
@@ -44,23 +44,17 @@ ac lin 1 125k 125k
 let gain_high_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 print gain_high_db
 
-* coupling high-pass corner, -3 dB from the largest transfer in the sweep
+* high-pass corners of the interstage and detector couplings, -3 dB from the largest transfer
 ac dec 20 10 1meg
 let coupling_db = db(v(xamp.g2p) - v(xamp.g2n)) - db(v(xamp.o1p) - v(xamp.o1n))
 let target = vecmax(coupling_db) - 3
-let index = 0
-let corner = 0
-while index < length(coupling_db) - 1
-  if coupling_db[index] < target
-    if coupling_db[index + 1] >= target
-      let share = (target - coupling_db[index]) / (coupling_db[index + 1] - coupling_db[index])
-      let corner = exp(ln(real(frequency[index])) + share * (ln(real(frequency[index + 1])) - ln(real(frequency[index]))))
-    end
-  end
-  let index = index + 1
-end
-let coupling_corner_hz = corner
-print coupling_corner_hz
+meas ac coupling_corner when coupling_db=$&target rise=1
+let coupling_corner_hz = coupling_corner
+let detector_db = db(v(xdet.gp) - v(xdet.gn)) - db(v(outp) - v(outn))
+let detector_target = vecmax(detector_db) - 3
+meas ac detector_corner when detector_db=$&detector_target rise=1
+let detector_corner_hz = detector_corner
+print coupling_corner_hz detector_corner_hz
 
 * gain, low range, same mismatch draw
 alter vrange dc = 0

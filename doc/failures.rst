@@ -30,3 +30,87 @@ With the default output delay of 1 ns each output edge cut the step short after 
 A missing library passes silently
 ---------------------------------
 A missing or unloadable co-simulation library only prints "d_cosim failed to load simulation binary", and ngspice still exits with 0. The correlator test scans the log for that message. In a chain bench the WAKE outputs then stay low, so the wake rows fail rather than pass.
+
+Amplifier master with no gate driver
+------------------------------------
+The first carrier-amplifier master left the unit gate line undriven, and the operating point failed on a singular matrix. The gate line is now the IAMP node itself, in a self-biased wide-swing cascode, which also has no start-up loop.
+
+Models end at L = 20 um
+-----------------------
+Units of L = 32 um stopped ngspice with "could not find a valid modelname", because the kit's models have no longer bin. Each long unit is two devices in series (nfet 0.5/20, pfet 1/16).
+
+Narrow long nfet at ss
+----------------------
+An nfet of W = 0.42 um and L = 20 um stopped BSIM4 with "Pclm is not positive" at ss_000C_1v62. The unit width is 0.5 um.
+
+Stage-1 pole at 308 kHz
+-----------------------
+The stage-1 output carried about 94 fF from a W = 8 stage-2 pair, a 0.42/16 coupling resistor whose gate-drain capacitance loaded the stage-2 gate, and four bleed cascodes a side. The stage-2 pair is now W = 4, the resistor devices are 0.42/2 with an m = 8 replica, and each side has one bleed cascode.
+
+Bleed currents off by 2 to 3 %
+------------------------------
+Cascodes at unequal current density left the unit drains at different voltages, so the bleed ratio drifted and in one trial the stage-1 diode carried 1.45 nA in place of 5 nA. Every unit now has its own cascode, and the pfet master cascode sits near the density of the bleed cascodes.
+
+Gain sigma of 1.64 dB under mismatch
+------------------------------------
+b rested on two turnaround units and four pfet master units, each a single device. There are now four and eight units, each a stack of two devices, and the 20-sample gain sigma is about 1 dB.
+
+Step of 18.7 dB
+---------------
+Moving the diode currents shrank the step, through the pair's output conductance and its gm/ID shift with side current. The stage-2 tail ratio is now 14 to 4, with one low-range bleed unit.
+
+Gain over 32 dB at ss
+---------------------
+A 4/0.5 pfet diode sat in moderate inversion (gm/ID about 22), which spread the gain over 2.3 dB across corners. The diode is now 10/0.5, deep in weak inversion.
+
+Noise analysis with no data
+---------------------------
+A ``save`` list placed before ``.noise`` left the noise analysis nothing to write, and the deck printed "no data saved". The noise analysis now runs first, then ``save`` and the ``.ac``.
+
+Undefined pi in the coil
+------------------------
+The coil's inductance used ``pi``, which numparam does not define outside a compatibility mode, and every deck that included the coil stopped. The coil and tank now use the number.
+
+Detector resistors off their replica
+------------------------------------
+A first detector netlist gave the resistor replica its own gate net in place of IRES, so the gate bias sat at 0 V. IRES is now the replica's drain and gate and the resistors' gate, and the replica carries 5.0 nA with VB at 0.756 V at tt.
+
+Replica gates tied straight to VB
+---------------------------------
+The follower gates sit about 1 mV below VB because leakage crosses their coupling resistors, and they take the carrier current that the resistors return into VB. The replica gates tied to VB saw neither, so ENV - REF was -0.79 mV at idle and the 3 mV step fell from 18.0 to 16.7 mV. The replica gates now take VB through an identical resistor, and the idle offset is below 0.01 mV.
+
+Averaging node sag from leakage
+-------------------------------
+The first averaging ladder of the slicer had 16 series devices, and junction leakage of about 0.28 pA a node pulled the average 0.9 mV (tt) to 1.5 mV (ff) below REF. The ladder is now four narrow units of lower resistance, and the sag is 0.4 to 0.6 mV.
+
+Averaging-resistor replica off its level
+----------------------------------------
+The replica that sets the ladder's gate sat 20 mV above REF with one stack and 40 mV below with another, because its level-shift pair carried unequal currents, and the ladder resistance was off by a factor of 2 to 3. The pair and replica now take whole current units (5 nA each), and the replica sits within 1.4 mV of REF at the three corners.
+
+Slow comparator
+---------------
+The first comparator took 54 us to trip and 144 us to release, because the first-stage output rose to 0.98 V while ENV was above the threshold and a W = 4, L = 8 second-stage gate loaded it. A diode clamp from D2 to D1 and a W = 1 second-stage device bring the delays to about 22 and 37 us at tt.
+
+Measures that name other measures
+---------------------------------
+A ``.meas`` with ``at=`` set to another measure stopped ngspice with "Undefined parameter", and ``meas find v(a)-v(b)`` found no such vector. Every bench now measures inside ``.control``, after forming differences with ``let``.
+
+Idle current not printed
+------------------------
+The idle bench first measured with ``.meas`` cards and then computed from them in ``.control``. In batch mode those results are not vectors, so the figure was never printed. The measures now run inside ``.control``.
+
+Detector tail of 673 us at 20 mV in high range
+----------------------------------------------
+A saturated stage 2 pumped the detector gates up by about 120 mV through their NMOS coupling resistors. A stack of five units drained that at its saturated current, about 0.125 nA on 1 pF, so the gates took hundreds of microseconds to return and DATA stayed high through the following zero chips. The coupling is now one unit (about 54 MOhm) on 0.5 pF, a corner near 5 kHz, and the gates recover in about 100 us.
+
+ENV held up by its sink alone
+-----------------------------
+With the faster coupling the 20 mV tail was still 315 us, because ENV sat about 240 mV above REF and only the 5 nA sink on 4 pF pulled it down. Matched nfet diodes on ENV and REF, idling near 0.8 nA, now cut the plateau to about 155 mV and drain it exponentially. The 3 mV step at tt fell from 27.5 to about 24 mV.
+
+Coupling resistor that loaded stage 2
+-------------------------------------
+A coupling resistor of about 13 MOhm (four units in parallel) recovered fast but loaded the 2.5 MOhm stage-2 output. The gain fell 2.2 dB to 27.6 dB, which would put the mismatch minimum under 26 dB. The capacitor was halved in its place.
+
+Low-range delta against the 20 mV span
+--------------------------------------
+At 20 mV in low range the detector gives about 8 mV of ENV - REF against a 40 mV delta, so every burst is missed. A low-range delta of 6 mV (IDLT 15 nA) woke at 20 mV at tt but not at ff_070C_1v98, and it stretched the 300 mV tail to 175 us (tt) and 187 us (ss_000C_1v62). A delta of 14 mV (IDLT 35 nA) still missed at 20 mV and gave a 142 to 151 us tail. The delta is back at 40 mV, with a 300 mV tail of 106 to 113 us, and the span rows stay open.

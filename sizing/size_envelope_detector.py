@@ -17,16 +17,19 @@ MIM_DENSITY = 2.0e-15  # F/um2
 IDET_HIGH, IDET_LOW = 5e-9, 50e-9
 IRES = 5e-9
 SMOOTHING = 20e-6
-COUPLING = 1e-12
-RESISTOR_MIN = 200e6
+COUPLING = 0.5e-12
+STAGE_OUTPUT = 2.5e6  # stage-2 output, from the gain that amp_ac loses to the detector
+RESISTOR_MIN = 10 * STAGE_OUTPUT
+RECOVERY_MAX = 40e-6
 
 FOLLOWER = (3.5, 4.0)
 SINK = (8.0, 8.0)
 RESISTOR_UNIT = (2.0, 1.0)
 REPLICA_UNITS = 8
-SERIES_UNITS = 5
+SERIES_UNITS = 1
 LEVEL_UNIT = (5.0, 1.0)
 LEVEL_TARGET = 0.30
+DISCHARGE = (5.0, 4.0)
 
 
 def table(corner):
@@ -81,9 +84,12 @@ def main():
     resistor = SERIES_UNITS * REPLICA_UNITS * UT / IRES
     coupling_side = math.ceil(math.sqrt(COUPLING / MIM_DENSITY) * 10) / 10
     gate = cgg + 6e-15
+    recovery = resistor * (COUPLING + gate)
     show("coupling_side_um", coupling_side)
     show("resistor_mohm", resistor * 1e-6)
-    assert resistor >= RESISTOR_MIN
+    show("recovery_us", recovery * 1e6)
+    show("load_loss_db", 20 * math.log10(resistor / (resistor + STAGE_OUTPUT)))
+    assert RESISTOR_MIN <= resistor and recovery <= RECOVERY_MAX
     show("corner_hz", 1 / (2 * math.pi * resistor * (COUPLING + gate)))
     show("divider_db", 20 * math.log10(COUPLING / (COUPLING + gate)))
     show("stage_load_ff", COUPLING * gate / (COUPLING + gate) * 1e15)
@@ -98,6 +104,16 @@ def main():
     for corner in CORNERS:
         vgs, _, _ = operating(table(corner), (units * width, length), IRES)
         show(f"level_vgs_{corner}_v", vgs)
+
+    # discharge diodes on ENV and REF, at the level diode voltage
+    # They idle at a sixth of IRES, which costs the 3 mV step little, and their current rises
+    # e-fold every n UT of ENV - REF. A saturated carrier then leaves a lower plateau that drains fast.
+    width, length = DISCHARGE
+    for corner in CORNERS:
+        corner_table = table(corner)
+        level, _, _ = operating(corner_table, (units * LEVEL_UNIT[0], LEVEL_UNIT[1]), IRES)
+        show(f"discharge_idle_{corner}_na", corner_table.value(length, "id_w", level) * width * 1e9)
+        show(f"discharge_100mv_{corner}_na", corner_table.value(length, "id_w", level + 0.1) * width * 1e9)
 
 
 if __name__ == "__main__":

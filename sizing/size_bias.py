@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Sizes of the bias block from the gm/ID tables, printed as used in cells/bias.spice."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid import Table  # noqa: E402
+
+TABLES = Path(__file__).resolve().parent.parent / "build" / "gmid"
+CORNERS = ("tt_027C_1v80", "ss_000C_1v62", "ff_070C_1v98")
+THERMAL_VOLTAGE = {"tt_027C_1v80": 0.02585, "ss_000C_1v62": 0.02354, "ff_070C_1v98": 0.02956}
+
+UNIT = 5e-9
+REFERENCE = 20e-9
+
+# self-cascode units: a long bottom device in triode under a short top device
+NFET_TOP = (2.0, 2.0)
+NFET_BOTTOM = (0.5, 8.0)
+PFET_TOP = (4.0, 2.0)
+PFET_BOTTOM = (1.0, 8.0)
+
+# common-mode diodes
+VCM_DIODE = (8.0, 1.0)
+VCM_CURRENT = 10e-9
+
+# outputs in units of 5 nA: (pin, high range, low range)
+OUTPUTS = (("IAMP", 4, 4), ("IDET", 1, 10), ("IRES", 1, 1), ("ISLC", 4, 4), ("IDLT", 2, 20), ("VCM", 2, 2))
+
+
+def vgs_at(table, size, current):
+    width, length = size
+    return table.lookup(length, "id_w", current / width, "vgs")
+
+
+def unit(table, top, bottom, current, thermal):
+    """Gate voltage, top-device gm/ID and the bottom device's drain voltage of one unit."""
+    vgs = vgs_at(table, top, current)
+    gm_id = table.value(top[1], "gm_id", vgs)
+    ratio = (top[0] / top[1]) / (bottom[0] / bottom[1])
+    return vgs, gm_id, thermal * math.log(1 + ratio)
+
+
+def main():
+    for corner in CORNERS:
+        nfet = Table.load(TABLES / f"nfet_01v8_{corner}.csv")
+        pfet = Table.load(TABLES / f"pfet_01v8_{corner}.csv")
+        thermal = THERMAL_VOLTAGE[corner]
+
+        # one 5 nA unit of each type
+        n_vgs, n_gm_id, n_drain = unit(nfet, NFET_TOP, NFET_BOTTOM, UNIT, thermal)
+        p_vgs, p_gm_id, p_drain = unit(pfet, PFET_TOP, PFET_BOTTOM, UNIT, thermal)
+        print(f"{corner}:")
+        print(f"  nfet_unit_vgs = {n_vgs:.3f} V, gm_id = {n_gm_id:.1f} /V, bottom_drain = {1e3 * n_drain:.0f} mV")
+        print(f"  pfet_unit_vgs = {p_vgs:.3f} V, gm_id = {p_gm_id:.1f} /V, bottom_drain = {1e3 * p_drain:.0f} mV")
+
+        # an output complies down to the bottom drain plus a few UT across the top device
+        print(f"  nfet_output_floor = {1e3 * (n_drain + 4 * thermal):.0f} mV")
+        print(f"  pfet_output_ceiling = {1e3 * (p_drain + 4 * thermal):.0f} mV below VDDA")
+
+        # two stacked diodes, the table holding no body effect
+        diode = vgs_at(nfet, VCM_DIODE, VCM_CURRENT)
+        print(f"  vcm_without_body_effect = {2 * diode:.3f} V")
+
+    print(f"nfet_master_units = {round(REFERENCE / UNIT)}")
+    for pin, high, low in OUTPUTS:
+        print(f"{pin.lower()}_na = {high * UNIT * 1e9:.0f} high, {low * UNIT * 1e9:.0f} low ({high} and {low} units)")
+
+    # supply current: IREF, the pmos master feed and every output
+    high = REFERENCE + 2 * UNIT + sum(units for _, units, _ in OUTPUTS) * UNIT
+    print(f"bias_current_na = {high * 1e9:.0f} in high range")
+
+
+if __name__ == "__main__":
+    main()
