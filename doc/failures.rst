@@ -114,3 +114,11 @@ A coupling resistor of about 13 MOhm (four units in parallel) recovered fast but
 Low-range delta against the 20 mV span
 --------------------------------------
 At 20 mV in low range the detector gives about 8 mV of ENV - REF against a 40 mV delta, so every burst is missed. A low-range delta of 6 mV (IDLT 15 nA) woke at 20 mV at tt but not at ff_070C_1v98, and it stretched the 300 mV tail to 175 us (tt) and 187 us (ss_000C_1v62). A delta of 14 mV (IDLT 35 nA) still missed at 20 mV and gave a 142 to 151 us tail. The delta is back at 40 mV, with a 300 mV tail of 106 to 113 us, and the span rows stay open.
+
+Range change from low to high trips DATA
+----------------------------------------
+When the switched bleed units turn back on, their drains, open in low range, fall about 130 mV from VDDA and pull the bleed gate line down 28 mV through their gate area for about 100 us. The bleed current then briefly exceeds the side current and both outputs of each stage rise to their clamps in common mode. The detector couplings pass that step to the follower gates but not to the replica, so ENV - REF reaches about 112 mV and DATA is high for about 125 us. The range_toggle bench shows it at every corner, and its row stays in signoff/pending until the units are switched without open drains.
+
+Measures that fail on a quiet die
+---------------------------------
+A ``meas ... when`` on DATA fails on a die where DATA never moves, and a failed measure voids the run. The review benches count edges and find trip times with vector arithmetic over fixed windows, which always gives a value.

@@ -1,0 +1,78 @@
+range_toggle: RANGE toggled high-low-high while idle and once more just before a 3 mV word, whole chain on transistors
+.param vdd=1.8 vddd=1.8
+.param peak=3m q=20 chip=250u period=62.5u
+.include $ROOT/cells/wake_rx.spice
+.include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/correlator.spice
+
+* range low from 1 ms to 1.5 ms with no carrier, then low again from 2.3 ms to 2.5 ms
+* the word starts 0.3 ms after the last return to high range
+.param first_low=1m first_high=1.5m second_low=2.3m second_high=2.5m
+.param start={second_high+0.3m} carrier={start+2*chip} stop={start+16*chip+1m}
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+IREF vdda iref 20n
+VRANGE range_source 0 pwl(0 {vdd} {first_low} {vdd} {first_low+1u} 0 {first_high} 0 {first_high+1u} {vdd}
++ {second_low} {vdd} {second_low+1u} 0 {second_high} 0 {second_high+1u} {vdd})
+RRANGE range_source range 1k
+CRANGE range 0 50f
+
+* receiver, coil and field
+xrx vdda 0 inp inn vcm iref range data wake_rx
+xcoil inp inn vcm env coil emf={peak/q}
+xfield env word_field start={start} chip={chip}
+CDATA data 0 5f
+
+* four correlators a quarter clock apart
+VRST rst_source 0 pwl(0 0 20u 0 20.1u {vddd})
+RRST rst_source rst_n 1k
+CRST rst_n 0 50f
+xclock0 clk0 vddd 0 clock delay=0 period={period}
+xclock1 clk1 vddd 0 clock delay={period/4} period={period}
+xclock2 clk2 vddd 0 clock delay={period/2} period={period}
+xclock3 clk3 vddd 0 clock delay={3*period/4} period={period}
+xcorr0 vddd 0 clk0 rst_n data wake0 correlator_dcosim
+xcorr1 vddd 0 clk1 rst_n data wake1 correlator_dcosim_1
+xcorr2 vddd 0 clk2 rst_n data wake2 correlator_dcosim_2
+xcorr3 vddd 0 clk3 rst_n data wake3 correlator_dcosim_3
+
+.csparam vddd={vddd} first_low={first_low} carrier={carrier}
+
+.tran 0.2u {stop} 0 0.2u
+.control
+save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3) v(xrx.env) v(xrx.ref)
+run
+let half = vddd / 2
+let idle_from = first_low - 0.1m
+let idle_to = carrier
+
+* rising DATA edges from just before the first toggle to the first carrier burst
+* counted on the samples, since a when-measure fails where there is no edge
+let high = v(data) gt half
+let points = length(high)
+let before = high[0,points-2]
+let after = high[1,points-1]
+let later = time[1,points-1]
+let idle = (later ge idle_from) * (later le idle_to)
+let rises = after * (1 - before) * idle
+let data_edges_idle = mean(rises) * length(rises)
+meas tran idle_high integ high from=$&idle_from to=$&idle_to
+let data_high_idle_us = idle_high * 1e6
+
+* detector step from the range changes, against its level before them
+let step = v(xrx.env) - v(xrx.ref)
+meas tran rest_step avg step from=0.9m to=1m
+meas tran idle_step_max max step from=$&idle_from to=$&idle_to
+meas tran idle_step_min min step from=$&idle_from to=$&idle_to
+let env_ref_rest_mv = rest_step * 1000
+let env_ref_idle_max_mv = idle_step_max * 1000
+let env_ref_idle_min_mv = idle_step_min * 1000
+print data_edges_idle data_high_idle_us env_ref_rest_mv env_ref_idle_max_mv env_ref_idle_min_mv
+
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)
+.endc
+.end
