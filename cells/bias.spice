@@ -36,6 +36,7 @@ XMP2B PS2 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XMP3S IDET RANGE PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-range switch
 XMP3T PD3 PG PS3 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 $ 45 nA more in low range
 XMP3B PS3 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
+XMP3D VSS RANGE_B PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, keeps PD3 off the supply in high range
 XMP4T IRES PG PS4 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector resistor replicas, 5 nA
 XMP4B PS4 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP5T VCM PG PS5 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ common-mode generator, 10 nA
@@ -52,4 +53,5 @@ CW2 PG VSS 5f
 CW3 NS0 VSS 1f
 CW4 PS0 VSS 1f
 CW5 VM1 VSS 1f
+CW6 PD3 VSS 1f
 .ends bias

@@ -21,6 +21,7 @@ NMOS_UNIT = (0.5, 20)
 PMOS_UNIT = (1, 16)
 NMOS_CASCODE = (4, 0.5)
 PMOS_CASCODE = (4, 0.5)
+SWITCH = (2, 0.5)
 RESISTOR = (0.42, 2)
 RESISTOR_STACK = 3
 COUPLING_SIDE = 22
@@ -84,19 +85,27 @@ def netlist():
         tail = f"T{stage}"
         out_p, out_n = ("O1P", "O1N") if stage == 1 else ("OUTP", "OUTN")
         lines += [f"* stage {stage} tail, {plan['tail_low']} units always on, {plan['tail_high'] - plan['tail_low']} more in high range",
+                  "* in low range the switched units are steered into a dump cascode rather than opened, so their",
+                  "* drains stay at the cascode source level and the gate lines take no charge when the range changes",
                   mos(f"C{stage}T", tail, "IAMP", f"T{stage}A", "VSS", NMOS, *NMOS_CASCODE,
                       m=plan["tail_high"], note="one cascode a unit")]
         lines += units(nunit, f"T{stage}A", f"T{stage}A", plan["tail_low"], "master units")
-        lines.append(mos(f"S{stage}T", f"T{stage}B", "RANGE", f"T{stage}A", "VSS", NMOS, 2, 0.5, note="range switch, triode"))
+        lines.append(mos(f"S{stage}T", f"T{stage}B", "RANGE", f"T{stage}A", "VSS", NMOS, *SWITCH, note="range switch, triode"))
+        lines.append(mos(f"W{stage}T", f"T{stage}B", "RANGE_B", f"T{stage}D", "VSS", NMOS, *SWITCH, note="dump switch"))
+        lines.append(mos(f"C{stage}D", "VDDA", "IAMP", f"T{stage}D", "VSS", NMOS, *NMOS_CASCODE,
+                         m=plan["tail_high"] - plan["tail_low"], note="dump cascode, same density as the tail cascode"))
         lines += units(nunit, f"T{stage}B", f"T{stage}B", plan["tail_high"] - plan["tail_low"], "master units")
         lines.append("")
         for side, out in (("P", out_p), ("N", out_n)):
-            fixed, switched = f"B{stage}{side}A", f"B{stage}{side}B"
+            fixed, switched, dump = f"B{stage}{side}A", f"B{stage}{side}B", f"B{stage}{side}D"
             lines += [f"* stage {stage} bleed, side {side}",
                       mos(f"C{stage}{side}", out, "VBP", fixed, "VDDA", PMOS, *PMOS_CASCODE,
                           note="one device, to keep the output node small")]
             lines += units(punit, fixed, fixed, plan["bleed_low"], "pmos master units")
-            lines.append(mos(f"S{stage}{side}", switched, "RANGE_B", fixed, "VDDA", PMOS, 2, 0.5, note="range switch, triode"))
+            lines.append(mos(f"S{stage}{side}", switched, "RANGE_B", fixed, "VDDA", PMOS, *SWITCH, note="range switch, triode"))
+            lines.append(mos(f"W{stage}{side}", switched, "RANGE", dump, "VDDA", PMOS, *SWITCH, note="dump switch"))
+            lines.append(mos(f"D{stage}{side}", "VSS", "VBP", dump, "VDDA", PMOS, *PMOS_CASCODE,
+                             note="dump cascode, as the bleed cascode"))
             lines += units(punit, switched, switched, plan["bleed_high"] - plan["bleed_low"], "pmos master units")
             lines.append("")
 
@@ -133,9 +142,10 @@ def netlist():
               "CWIAMP IAMP VSS 5f", "CWVBP VBP VSS 5f", "CWNM NM VSS 2f", "CWPM PM VSS 2f",
               "CWVB2 VB2 VSS 2f", "CWVGR VGR VSS 2f", "CWCL CLAMP VSS 3f", "CWRB RANGE_B VSS 2f"]
     for stage in STAGES:
-        lines += [f"CWT{stage}A T{stage}A VSS 2f", f"CWT{stage}B T{stage}B VSS 2f"]
+        lines += [f"CWT{stage}A T{stage}A VSS 2f", f"CWT{stage}B T{stage}B VSS 2f", f"CWT{stage}D T{stage}D VSS 2f"]
         for side in ("P", "N"):
-            lines += [f"CWB{stage}{side}A B{stage}{side}A VSS 2f", f"CWB{stage}{side}B B{stage}{side}B VSS 2f"]
+            lines += [f"CWB{stage}{side}A B{stage}{side}A VSS 2f", f"CWB{stage}{side}B B{stage}{side}B VSS 2f",
+                      f"CWB{stage}{side}D B{stage}{side}D VSS 2f"]
     lines += [".ends carrier_amp", ""]
     return "\n".join(lines)
 

@@ -117,7 +117,7 @@ At 20 mV in low range the detector gives about 8 mV of ENV - REF against a 40 mV
 
 Range change from low to high trips DATA
 ----------------------------------------
-When the switched bleed units turn back on, their drains, open in low range, fall about 130 mV from VDDA and pull the bleed gate line down 28 mV through their gate area for about 100 us. The bleed current then briefly exceeds the side current and both outputs of each stage rise to their clamps in common mode. The detector couplings pass that step to the follower gates but not to the replica, so ENV - REF reaches about 112 mV and DATA is high for about 125 us. The range_toggle bench shows it at every corner, and its row stays in signoff/pending until the units are switched without open drains.
+When the switched bleed units turn back on, their drains, open in low range, fall about 130 mV from VDDA and pull the bleed gate line down 28 mV through their gate area for about 100 us. The bleed current then briefly exceeds the side current and both outputs of each stage rise to their clamps in common mode. The detector couplings pass that step to the follower gates but not to the replica, so ENV - REF reaches about 112 mV and DATA is high for about 125 us. The range_toggle bench showed it at every corner. The switched tail and bleed units are now steered into dump cascodes of the same density when off, so their drains move by 16 mV at most. That alone left a 96 us pulse, because the bias block's low-range IDET units were left open in the same way and the switch dipped IAMP by 11 mV and VCM by 42 mV, an error that the bleeding stages multiply about eight times. A dump switch in the bias block steers those units to ground in high range, for 45 nA more supply current, and range_toggle now shows no DATA edge at the three corners.
 
 Measures that fail on a quiet die
 ---------------------------------

@@ -28,6 +28,9 @@ VCM_CURRENT = 10e-9
 # outputs in units of 5 nA: (pin, high range, low range)
 OUTPUTS = (("IAMP", 4, 4), ("IDET", 1, 10), ("IRES", 1, 1), ("ISLC", 4, 4), ("IDLT", 2, 20), ("VCM", 2, 2))
 
+# outputs whose range units are steered to ground when off, so they draw in both ranges
+STEERED = ("IDET",)
+
 
 def vgs_at(table, size, current):
     width, length = size
@@ -68,7 +71,8 @@ def main():
         print(f"{pin.lower()}_na = {high * UNIT * 1e9:.0f} high, {low * UNIT * 1e9:.0f} low ({high} and {low} units)")
 
     # supply current: IREF, the pmos master feed and every output
-    high = REFERENCE + 2 * UNIT + sum(units for _, units, _ in OUTPUTS) * UNIT
+    drawn = sum(max(high, low) if pin in STEERED else high for pin, high, low in OUTPUTS)
+    high = REFERENCE + 2 * UNIT + drawn * UNIT
     print(f"bias_current_na = {high * 1e9:.0f} in high range")
 
 

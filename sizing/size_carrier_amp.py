@@ -100,6 +100,14 @@ def main():
               f"diode W {DIODE[0]:g} L {DIODE[1]:g}, gm/ID {gm_id(pmos, DIODE[1], DIODE[0], diode):.1f}, "
               f"output resistance {1e-6 / (gm_id(pmos, DIODE[1], DIODE[0], diode) * diode):.1f} MOhm")
 
+    # a switched bleed unit's drain sits under the bleed cascode in high range and under its dump cascode in low range
+    print("range steering, switched bleed drain shift")
+    for number, plan in amp.STAGES.items():
+        main = plan["bleed_high"] * amp.BLEED_UNIT * 1e-9
+        dump = (plan["bleed_high"] - plan["bleed_low"]) * amp.BLEED_UNIT * 1e-9
+        shift = math.log(main / dump) / gm_id(pmos, amp.PMOS_CASCODE[1], amp.PMOS_CASCODE[0], dump)
+        print(f"  stage {number}: cascode {main * 1e9:g} nA, dump cascode {dump * 1e9:g} nA, {1e3 * shift:.1f} mV")
+
     print("gain")
     table_gains = gains(nmos, pmos, amp.STAGES)
     print(f"  high range {table_gains['high']:.1f} dB from the tables, {table_gains['high'] - LOSSES_DB:.1f} dB after "
@@ -120,6 +128,11 @@ def main():
     tails = sum(plan["tail_high"] for plan in amp.STAGES.values()) * amp.TAIL_UNIT
     others = (amp.MASTER_UNITS + amp.TURNAROUND_UNITS + 1) * amp.TAIL_UNIT + 4 * amp.BLEED_UNIT
     print(f"  tails {tails:g} nA, master, turnaround and replicas {others:g} nA, total {tails + others:g} nA")
+
+    # switched tail units keep drawing through their dump cascodes, and switched bleed units add theirs
+    print("supply current, low range")
+    dumped = sum(2 * (plan["bleed_high"] - plan["bleed_low"]) for plan in amp.STAGES.values()) * amp.BLEED_UNIT
+    print(f"  bleed units steered to ground {dumped:g} nA, total {tails + others + dumped:g} nA")
 
 
 if __name__ == "__main__":
