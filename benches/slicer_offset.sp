@@ -24,6 +24,7 @@ VREF ref_source 0 {ref_level}
 RREF ref_source ref 7meg
 CREF ref 0 4p
 * ramp 16 mV in 1.6 ms, back to REF, then a 10 mV step for the delay once the average has settled
+* and PEAK has fallen back
 VENV env_source 0 pwl(0 {ref_level} 0.5m {ref_level} 2.1m {ref_level+16m} 2.6m {ref_level+16m} 2.61m {ref_level}
 + 9m {ref_level} 9.001m {ref_level+10m} 9.4m {ref_level+10m} 9.401m {ref_level})
 RENV env_source env 7meg
@@ -34,7 +35,7 @@ xslicer vdda_slicer 0 env ref islc idlt data slicer
 CDATA data 0 5f
 
 .tran 2u 9.8m 0 5u
-.save v(vdda) v(data) v(env) v(ref) v(xslicer.s1) v(xslicer.s2) i(VSLICER)
+.save v(vdda) v(data) v(env) v(ref) v(xslicer.s1) v(xslicer.s2) v(xslicer.peak) v(xslicer.db) i(VSLICER)
 
 .control
 run
@@ -47,6 +48,11 @@ meas tran env_trip find v(env) at=$&trip_time
 meas tran ref_trip find v(ref) at=$&trip_time
 let step_voltage = v(xslicer.s1) - v(xslicer.s2)
 meas tran step_trip find step_voltage at=$&trip_time
+
+* PEAK follows the rising ramp, so the tail cut must be idle at the trip and the trip is the
+* input offset of the pair alone
+meas tran peak_trip find v(xslicer.peak) at=$&trip_time
+meas tran cut_trip find v(xslicer.db) at=$&trip_time
 
 * delay for a 10 mV step, from ENV at the pin passing half the step to DATA at half the supply
 let envelope = v(env) - v(ref)
@@ -61,6 +67,8 @@ let delta_mv = step_trip * 1000
 let trip_delay_us = (step_rise - step_start) * 1e6
 let release_delay_us = (step_fall - step_end) * 1e6
 let slicer_current_na = -idle_current * 1e9
-print offset_mv delta_mv trip_delay_us release_delay_us slicer_current_na
+let peak_env_mv = (peak_trip - env_trip) * 1000
+let cut_trip_v = cut_trip
+print offset_mv delta_mv trip_delay_us release_delay_us slicer_current_na peak_env_mv cut_trip_v
 .endc
 .end

@@ -19,9 +19,6 @@ XMN2T ISLC IREF NS2 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=
 XMN2B NS2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 XMN3T IDLT IREF NS3 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ slicer delta, 10 nA in both ranges
 XMN3B NS3 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-XMN4S IDLT RANGE_B ND4 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-range switch
-XMN4T ND4 IREF NS4 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 $ 90 nA more in low range, delta ten times
-XMN4B NS4 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=18
 
 * pmos master, self-cascode, 10 nA
 * unit of 5 nA: 1/8 bottom under a 4/2 top, density ratio 16 as in the nmos unit

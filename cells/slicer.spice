@@ -3,7 +3,7 @@
 
 * reference masters
 XMPM ISLC ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four 5 nA units, long for matching
-XMPD IDLT IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 2.5 nA a unit high range, 25 nA low
+XMPD IDLT IDLT VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 2.5 nA a unit in both ranges
 
 * nmos bias line
 XMPN NG ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
@@ -74,6 +74,37 @@ XRA3 RA2 VG AVG VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218
 XRB1 AVG VG REF VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCA AVG REF sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, bottom plate on REF
 
+* peak hold
+* the peak comparator lets 10 nA onto PEAK while ENV lies above it. A 0.2 nA sink and a diode
+* release it at about 0.07 mV/us near the ENV level, so PEAK keeps a chip's level through its
+* tail, and far faster 100 mV up, so a strong burst leaves the slicer blind for under 1 ms
+XMKT SK ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA
+XMKA KA ENV SK SK sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, PEAK within 3 mV sigma of ENV
+XMKB KB PEAK SK SK sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKC KA KA VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKD KB KA VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ KB rises to charge
+XMCS CS ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 nA charge limit
+XMCH CS KB PEAK VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off with KB low
+XMPS NR ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA
+XMNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 $ 25 to 1 for a 0.2 nA sink, one shared draw is enough here
+XMRL PEAK NR VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP PEAK PEAK VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.1 nA at the high-range ENV level, e-fold every 35 to 43 mV above it
+XCH PEAK VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, charged at 2.5 mV/us
+
+* tail cut
+* DATA is held low while ENV lies more than about 15 mV below PEAK, from four units against three
+XMBT SB ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 20 nA, fast enough to cut a 300 mV tail
+XMBA1 DB ENV SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated units, the ratio sets the step
+XMBA2 DB ENV SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBA3 DB ENV SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBB1 PB PEAK SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBB2 PB PEAK SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBB3 PB PEAK SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBB4 PB PEAK SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBC PB PB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD DB PB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK DATA DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 5 nA pull-up of the output
+
 * estimated wire loads, removed once drawn
 CW1 S1 VSS 3f
 CW2 S2 VSS 3f
@@ -83,9 +114,18 @@ CW5 O2 VSS 2f
 CW6 OP VSS 1f
 CW7 ON VSS 1f
 CW8 NG VSS 3f
-CW9 P VSS 1f
-CW10 Q VSS 2f
-CW11 VG VSS 3f
-CW12 AVG VSS 5f
-CW13 REF VSS 31f $ bottom plate of the 5 pF capacitor to substrate
+CW9 SK VSS 2f
+CW10 KA VSS 2f
+CW11 KB VSS 2f
+CW12 CS VSS 1f
+CW13 NR VSS 2f
+CW14 PEAK VSS 5f
+CW15 SB VSS 2f
+CW16 PB VSS 2f
+CW17 DB VSS 2f
+CW18 P VSS 1f
+CW19 Q VSS 2f
+CW20 VG VSS 3f
+CW21 AVG VSS 5f
+CW22 REF VSS 31f $ bottom plate of the 5 pF capacitor to substrate
 .ends slicer

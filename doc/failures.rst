@@ -113,7 +113,7 @@ A coupling resistor of about 13 MOhm (four units in parallel) recovered fast but
 
 Low-range delta against the 20 mV span
 --------------------------------------
-At 20 mV in low range the detector gives about 8 mV of ENV - REF against a 40 mV delta, so every burst is missed. A low-range delta of 6 mV (IDLT 15 nA) woke at 20 mV at tt but not at ff_070C_1v98, and it stretched the 300 mV tail to 175 us (tt) and 187 us (ss_000C_1v62). A delta of 14 mV (IDLT 35 nA) still missed at 20 mV and gave a 142 to 151 us tail. The delta is back at 40 mV, with a 300 mV tail of 106 to 113 us, and the span rows stay open.
+At 20 mV in low range the detector gives about 8 mV of ENV - REF against a 40 mV delta, so every burst is missed. A low-range delta of 6 mV (IDLT 15 nA) woke at 20 mV at tt but not at ff_070C_1v98, and it stretched the 300 mV tail to 175 us (tt) and 187 us (ss_000C_1v62). A delta of 14 mV (IDLT 35 nA) still missed at 20 mV and gave a 142 to 151 us tail. With any fixed threshold the tail after a strong chip lasts about 51 us times ln(peak / threshold input), so no single delta can both pass 20 mV and cut a 300 mV tail in time. The slicer now holds the peak of ENV and cuts DATA once ENV falls about 15 mV below it, whatever the peak, and the delta is 4 mV in both ranges (see the next entries).
 
 Range change from low to high trips DATA
 ----------------------------------------
@@ -122,3 +122,15 @@ When the switched bleed units turn back on, their drains, open in low range, fal
 Measures that fail on a quiet die
 ---------------------------------
 A ``meas ... when`` on DATA fails on a die where DATA never moves, and a failed measure voids the run. The review benches count edges and find trip times with vector arithmetic over fixed windows, which always gives a value.
+
+Tail cut that never tripped
+---------------------------
+The first peak hold released at 0.1 mV/us (0.2 nA on 2 pF) and a 5 to 2 unit ratio set the cut about 37 mV under the peak. The peak less that step fell below the slow 300 mV low-range tail before ENV did, so DATA fell only at the delta, 199 us after the chip. A 4 pF hold (0.05 mV/us) and a 4 to 3 ratio (about 15 mV) fixed it.
+
+Tail cut applied upstream
+-------------------------
+Pulling the first comparator stage low still waited on the 5 nA second stage and the current-limited output, which gave a 123 us tail at 300 mV in low range. The cut now pulls DATA itself against the output's 5 nA pull-up, from a 20 nA pair, and the tail is about 110 us.
+
+A strong burst blinded the slicer
+---------------------------------
+With only the linear release the held peak needed about 3 ms to come down from 165 mV, and in the burst_recovery case (300 mV burst, then a 3 mV word 0.5 ms later, high range) three of five chips were missed and nothing woke. An nfet diode on the hold node, near 0.1 nA at the ENV level and e-fold every 35 to 43 mV above it, releases a strong peak within a chip. The cost is a longer 20 mV tail in high range (49 to 74 us at tt).

@@ -26,7 +26,7 @@ VCM_DIODE = (8.0, 1.0)
 VCM_CURRENT = 10e-9
 
 # outputs in units of 5 nA: (pin, high range, low range)
-OUTPUTS = (("IAMP", 4, 4), ("IDET", 1, 10), ("IRES", 1, 1), ("ISLC", 4, 4), ("IDLT", 2, 20), ("VCM", 2, 2))
+OUTPUTS = (("IAMP", 4, 4), ("IDET", 1, 10), ("IRES", 1, 1), ("ISLC", 4, 4), ("IDLT", 2, 2), ("VCM", 2, 2))
 
 # outputs whose range units are steered to ground when off, so they draw in both ranges
 STEERED = ("IDET",)
