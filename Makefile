@@ -2,7 +2,6 @@ PYTHON_VENV := .venv
 PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
-RUN := build/signoff/wake/spec
 
 .PHONY: all setup tables test signoff wake tail phases headroom clean
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
@@ -35,8 +34,8 @@ signoff: setup all
 
 # the chain at one corner, waking on the word, with a plot of DATA and WAKE
 wake: setup all
-	signoff sim signoff/wake.toml chain_3mv --corner $(CORNER)
-	$(PYTHON) doc/plot_chain.py $(RUN)/chain_3mv/$(CORNER)/chain.txt doc/chain_3mv.png
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNER) --out build/wake
+	$(PYTHON) doc/plot_chain.py build/wake/spec/chain_3mv/$(CORNER)/chain.txt doc/chain_3mv.png
 
 # ringing tail in low range at three field strengths
 tail: setup all
