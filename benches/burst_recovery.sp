@@ -27,17 +27,7 @@ BFIELD field 0 v=v(env)+{burst_peak/peak}*v(burst)
 CDATA data 0 5f
 
 * four correlators a quarter clock apart
-VRST rst_source 0 pwl(0 0 20u 0 20.1u {vddd})
-RRST rst_source rst_n 1k
-CRST rst_n 0 50f
-xclock0 clk0 vddd 0 clock delay=0 period={period}
-xclock1 clk1 vddd 0 clock delay={period/4} period={period}
-xclock2 clk2 vddd 0 clock delay={period/2} period={period}
-xclock3 clk3 vddd 0 clock delay={3*period/4} period={period}
-xcorr0 vddd 0 clk0 rst_n data wake0 correlator_dcosim
-xcorr1 vddd 0 clk1 rst_n data wake1 correlator_dcosim_1
-xcorr2 vddd 0 clk2 rst_n data wake2 correlator_dcosim_2
-xcorr3 vddd 0 clk3 rst_n data wake3 correlator_dcosim_3
+xcorrelators vddd 0 data wake0 wake1 wake2 wake3 correlators period={period}
 
 .csparam vddd={vddd} burst_end={burst_end} carrier={carrier}
 

@@ -82,7 +82,16 @@ def chip_timing(time, envelope, data, level):
     return max(ups, default=float("nan")), max(tails, default=float("nan")), missed, len(starts)
 
 
-def measure(path, level):
+def rising_edges(time, signal, level, start, end):
+    """Upward crossings of level between start and end."""
+    if not start < end:
+        raise MeasureError(f"the edge window {start:g} to {end:g} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"the edge window {start:g} to {end:g} s lies outside the run")
+    return sum(1 for t in crossings(time, signal, level, True) if start <= t <= end)
+
+
+def measure(path, level, idle=None):
     waves = read(path)
     absent = [name for name in ("v(env)", "v(data)", *WAKES) if name not in waves]
     if absent:
@@ -90,21 +99,30 @@ def measure(path, level):
     time = waves["time"]
     counts = [len(crossings(time, waves[name], level, True)) for name in WAKES]
     t_up, t_tail, missed, bursts = chip_timing(time, waves["v(env)"], waves["v(data)"], level)
-    return {"wakes": farthest_from_one(counts), "wakes_min": min(counts), "wakes_max": max(counts),
-            "t_up_us": t_up * 1e6, "t_tail_us": t_tail * 1e6, "missed_bursts": missed, "bursts": bursts}
+    figures = {"wakes": farthest_from_one(counts), "wakes_min": min(counts), "wakes_max": max(counts),
+               "t_up_us": t_up * 1e6, "t_tail_us": t_tail * 1e6, "missed_bursts": missed, "bursts": bursts}
+    if idle is not None:
+        figures["data_edges_idle"] = rising_edges(time, waves["v(data)"], level, *idle)
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="default: chain.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, help="logic supply; default: $SIGNOFF_VDDD")
+    parser.add_argument("--idle", help="FROM,TO in seconds: also count the rising DATA edges in this window")
     arguments = parser.parse_args()
     path = arguments.waveform or Path(os.environ.get("SIGNOFF_DIR", "."), "chain.txt")
     supply = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDDD")
     try:
         if supply is None:
             raise MeasureError("no logic supply given (--vdd or SIGNOFF_VDDD)")
-        figures = measure(path, float(supply) / 2)
+        idle = None
+        if arguments.idle is not None:
+            idle = tuple(float(value) for value in arguments.idle.split(","))
+            if len(idle) != 2:
+                raise MeasureError(f"--idle takes FROM,TO, not {arguments.idle}")
+        figures = measure(path, float(supply) / 2, idle)
     except (MeasureError, ValueError) as error:
         sys.exit(f"chain_measure: {error}")
     for name, value in figures.items():

@@ -49,3 +49,19 @@ acore [data_d rst_n_d clk_d] [wake_d] core
 .model core d_cosim simulation="$ROOT/build/cosim/correlator_cosim_3.so"
 + irreversible=4 delay=100n
 .ends
+
+* four correlators on one DATA, clocked a quarter period apart, so that one of them samples at
+* every phase of the chips; the clock subcircuit is in stimulus.spice
+.subckt correlators VDDD VSS DATA WAKE0 WAKE1 WAKE2 WAKE3 period=62.5u
+VRST RST_SOURCE VSS pwl(0 0 20u 0 20.1u {vddd})
+RRST RST_SOURCE RST_N 1k
+CRST RST_N VSS 50f
+xclock0 CLK0 VDDD VSS clock delay=0 period={period}
+xclock1 CLK1 VDDD VSS clock delay={period/4} period={period}
+xclock2 CLK2 VDDD VSS clock delay={period/2} period={period}
+xclock3 CLK3 VDDD VSS clock delay={3*period/4} period={period}
+xcorr0 VDDD VSS CLK0 RST_N DATA WAKE0 correlator_dcosim
+xcorr1 VDDD VSS CLK1 RST_N DATA WAKE1 correlator_dcosim_1
+xcorr2 VDDD VSS CLK2 RST_N DATA WAKE2 correlator_dcosim_2
+xcorr3 VDDD VSS CLK3 RST_N DATA WAKE3 correlator_dcosim_3
+.ends correlators

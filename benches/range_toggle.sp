@@ -6,6 +6,7 @@ range_toggle: RANGE toggled high-low-high while idle and once more just before a
 .include $ROOT/benches/correlator.spice
 
 * range low from 1 ms to 1.5 ms with no carrier, then low again from 2.3 ms to 2.5 ms
+* the post script in signoff/wake.toml counts DATA edges from 0.9 ms to the first carrier at 3.3 ms
 * the word starts 0.3 ms after the last return to high range
 .param first_low=1m first_high=1.5m second_low=2.3m second_high=2.5m
 .param start={second_high+0.3m} carrier={start+2*chip} stop={start+16*chip+1m}
@@ -26,17 +27,7 @@ xfield env word_field start={start} chip={chip}
 CDATA data 0 5f
 
 * four correlators a quarter clock apart
-VRST rst_source 0 pwl(0 0 20u 0 20.1u {vddd})
-RRST rst_source rst_n 1k
-CRST rst_n 0 50f
-xclock0 clk0 vddd 0 clock delay=0 period={period}
-xclock1 clk1 vddd 0 clock delay={period/4} period={period}
-xclock2 clk2 vddd 0 clock delay={period/2} period={period}
-xclock3 clk3 vddd 0 clock delay={3*period/4} period={period}
-xcorr0 vddd 0 clk0 rst_n data wake0 correlator_dcosim
-xcorr1 vddd 0 clk1 rst_n data wake1 correlator_dcosim_1
-xcorr2 vddd 0 clk2 rst_n data wake2 correlator_dcosim_2
-xcorr3 vddd 0 clk3 rst_n data wake3 correlator_dcosim_3
+xcorrelators vddd 0 data wake0 wake1 wake2 wake3 correlators period={period}
 
 .csparam vddd={vddd} first_low={first_low} carrier={carrier}
 
@@ -48,16 +39,8 @@ let half = vddd / 2
 let idle_from = first_low - 0.1m
 let idle_to = carrier
 
-* rising DATA edges from just before the first toggle to the first carrier burst
-* counted on the samples, since a when-measure fails where there is no edge
+* DATA edges in the same window are counted by the post script, from chain.txt
 let high = v(data) gt half
-let points = length(high)
-let before = high[0,points-2]
-let after = high[1,points-1]
-let later = time[1,points-1]
-let idle = (later ge idle_from) * (later le idle_to)
-let rises = after * (1 - before) * idle
-let data_edges_idle = mean(rises) * length(rises)
 meas tran idle_high integ high from=$&idle_from to=$&idle_to
 let data_high_idle_us = idle_high * 1e6
 
@@ -69,7 +52,7 @@ meas tran idle_step_min min step from=$&idle_from to=$&idle_to
 let env_ref_rest_mv = rest_step * 1000
 let env_ref_idle_max_mv = idle_step_max * 1000
 let env_ref_idle_min_mv = idle_step_min * 1000
-print data_edges_idle data_high_idle_us env_ref_rest_mv env_ref_idle_max_mv env_ref_idle_min_mv
+print data_high_idle_us env_ref_rest_mv env_ref_idle_max_mv env_ref_idle_min_mv
 
 set wr_singlescale
 set wr_vecnames

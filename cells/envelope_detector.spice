@@ -29,7 +29,7 @@ XMFP VDDA GP ENV VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd
 XMFN VDDA GN ENV VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * replica followers
-XMGP VDDA GR REF VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMGP VDDA GR REF VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ identical to the followers, so REF is ENV with no carrier
 XMGN VDDA GR REF VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * sinks, one to one from IDET

@@ -41,7 +41,7 @@ def mos(name, drain, gate, source, body, model, w, l, m=1, note=""):
 
 
 def stacked(name, drain, gate, rail, model, size, note):
-    """One unit: two equal devices in series under one gate, twice the kit's longest bin."""
+    """One unit: two equal devices in series under one gate, since the kit's models end at L = 20 um."""
     middle = f"U{name}"
     return "\n".join((mos(f"{name}A", drain, gate, middle, rail, model, *size, note=note),
                       mos(f"{name}B", middle, gate, rail, rail, model, *size)))
@@ -69,7 +69,7 @@ def netlist():
 
     lines += ["* nmos master from IAMP",
               "* the cascodes share the unit gate line; one cascode device a unit keeps every unit at the same",
-              "* drain voltage, about 0.14 V, so the unit ratios hold",
+              "* drain voltage, 0.15 to 0.18 V over the corners, so the unit ratios hold",
               mos("C0", "IAMP", "IAMP", "NM", "VSS", NMOS, *NMOS_CASCODE, m=MASTER_UNITS, note="wide and short, deep weak inversion")]
     lines += units(nunit, "M0", "NM", MASTER_UNITS, f"{TAIL_UNIT:g} nA units, moderate inversion, long for matching")
     lines.append("")

@@ -107,3 +107,29 @@ def test_command_prints_figures(tmp_path):
     done = subprocess.run([sys.executable, chain_measure.__file__, str(path), "--vdd", "1.8"], capture_output=True, text=True)
     assert done.returncode == 0
     assert "wakes = 1" in done.stdout.split("\n")
+
+
+def test_idle_edges_counted_in_the_window(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 100e-6], [[2e-3]] * 4)
+    # DATA rises at 0.54 ms and 1.54 ms: one inside the first window, both inside the second
+    assert measure(path, VDD / 2, (0.2e-3, 1.2e-3))["data_edges_idle"] == 1
+    assert measure(path, VDD / 2, (0.2e-3, 2.5e-3))["data_edges_idle"] == 2
+    # a falling edge alone (DATA falls at 1.1 ms) is not counted
+    assert measure(path, VDD / 2, (1.0e-3, 1.4e-3))["data_edges_idle"] == 0
+
+
+@pytest.mark.parametrize("window", [(1.2e-3, 0.2e-3), (0.2e-3, 5e-3)])
+def test_idle_window_reversed_or_outside(tmp_path, window):
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 100e-6], [[2e-3]] * 4)
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2, window)
+
+
+def test_command_idle_option(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 100e-6], [[2e-3]] * 4)
+    good = subprocess.run([sys.executable, str(ROOT / "benches" / "chain_measure.py"), str(path), "--vdd", "1.8",
+                           "--idle", "0.2e-3,2.5e-3"], capture_output=True, text=True)
+    assert good.returncode == 0 and "data_edges_idle = 2" in good.stdout
+    bad = subprocess.run([sys.executable, str(ROOT / "benches" / "chain_measure.py"), str(path), "--vdd", "1.8",
+                          "--idle", "0.2e-3"], capture_output=True, text=True)
+    assert bad.returncode != 0

@@ -4,7 +4,7 @@ bourn-wake is an always-on 125 kHz wake-up receiver for wearable and implant SoC
 A centre-tapped pickup coil outside the core receives an on-off-keyed field.
 A two-stage current-bleeding amplifier, an envelope detector and a continuous-time slicer turn the field into DATA, and a correlator pulses WAKE once for each 16-chip wake word at 4 kb/s.
 The RANGE pin selects high gain for weak fields (3 mV peak at the coil) and low gain for strong near fields (up to 300 mV), where the coil's ringing tail would otherwise add false chips.
-The analog supply current in high range is 0.42 uA at the typical corner, against a limit of 0.6 uA.
+The analog supply current in high range is 0.42 uA at tt_027C_1v80 (chain_idle, schematic), against a limit of 0.6 uA.
 
 ```
    coil (off chip, Q 20, 225 pF)
