@@ -134,3 +134,7 @@ Pulling the first comparator stage low still waited on the 5 nA second stage and
 A strong burst blinded the slicer
 ---------------------------------
 With only the linear release the held peak needed about 3 ms to come down from 165 mV, and in the burst_recovery case (300 mV burst, then a 3 mV word 0.5 ms later, high range) three of five chips were missed and nothing woke. An nfet diode on the hold node, near 0.1 nA at the ENV level and e-fold every 35 to 43 mV above it, releases a strong peak within a chip. The cost is a longer 20 mV tail in high range (49 to 74 us at tt).
+
+Margin measure that passed a failing die
+----------------------------------------
+The first det_slicer_offset deck found the trip with vector arithmetic. A die with DATA high at idle read a trip at the ramp start, a margin near 0 that the row's bound of 0 mV accepts, and a die that never tripped read the ramp end, a large margin. The margin is now measured by benches/trip_measure.py, which refuses both cases, so such a sample fails the row, and its tests cover them.
