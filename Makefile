@@ -3,10 +3,10 @@ PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
-.PHONY: all setup tables test signoff wake tail phases headroom clean
+.PHONY: all setup tables layout test signoff wake tail phases headroom bleed caps layout-plot clean
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 
-all: tables cosim
+all: tables cosim layout
 
 include rtl/cosim.mk
 
@@ -22,6 +22,10 @@ tables: build/gmid/.done
 build/gmid/.done: sizing/sweep_gmid.py | setup
 	$(PYTHON) sizing/sweep_gmid.py --out build/gmid
 	touch $@
+
+# the drawn carrier amplifier, from the device list in cells/gen_carrier_amp.py
+layout: setup
+	$(PYTHON) layout/carrier_amp.py --out build/layout/carrier_amp.gds
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +52,18 @@ phases: setup all
 # operating points of every block at the two extreme corners
 headroom: setup all
 	signoff sim signoff/wake.toml headroom --corner ss_000C_1v62,ff_070C_1v98 --out build/headroom
+
+# bleed ratios, amplifier current and coupling corners, which read devices by name on the schematic
+bleed: setup all
+	signoff sim signoff/wake.toml amp_bleed --schematic --corner $(CORNERS) --out build/bleed
+
+# total extracted capacitance on the stage outputs
+caps: setup all
+	signoff extract signoff/carrier_amp.toml carrier_amp
+	$(PYTHON) layout/node_caps.py build/extracted/carrier_amp.spice O1P O1N OUTP OUTN
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/carrier_amp.gds doc/carrier_amp_layout.png
 
 clean:
 	rm -rf build
