@@ -7,6 +7,7 @@ its net in that channel, and a net with tracks in several channels is joined by 
 
 import argparse
 import sys
+from datetime import datetime
 from collections import defaultdict
 from pathlib import Path
 
@@ -36,6 +37,7 @@ TRACK = 0.3
 TRACK_PITCH = 0.6
 JUMPER = 0.34
 JUMPER_PITCH = 0.8
+SIGNAL_PITCH = 3.0         # around a signal net's jumper, which would otherwise couple along its whole length
 ISLAND_GAP = 0.5
 DIFF_EDGE = 1.5            # from a misc row's channel edge to its diffusion
 NMOS_PITCH = 0.8
@@ -45,8 +47,8 @@ DUMMY_GAP = 1.05           # diffusion gap that holds a band contact and the dum
 # misc rows, left to right; neighbours of equal width that share a net share a diffusion
 PMOS_ROW = ["D0", "LR", "KR", "I2", "S2P", "W2P", "D2P", "S2N", "W2N", "D2N", "S1P", "W1P", "D1P", "S1N", "W1N", "D1N",
             "X2.M5", "X2.M6", "C2P", "X2.M3", "X2.M4", "C2N", "C1P", "X1.M3", "X1.M4", "C1N", "X1.M5", "X1.M6"]
-NMOS_ROW = ["C0", "C1", "C1T", "C1D", "C2T", "C2D", "S1T", "W1T", "S2T", "W2T", "V3", "V4",
-            "RP1", "RP2", "RP3", "X2.M1", "X2.M2", "X1.M1", "X1.M2", "RN1", "RN2", "RN3", "RR", "I1"]
+NMOS_ROW = ["C0", "C1", "C1T", "C1D", "S1T", "W1T", "V3", "V4", "RP1", "RP2", "RP3", "X2.M1", "X2.M2", "X1.M1", "X1.M2",
+            "RN1", "RN2", "RN3", "C2T", "C2D", "S2T", "W2T", "RR", "I1"]
 SHIELDS = ("VSS", "VDDA", "RANGE", "RANGE_B", "T2", "T1", "VB2", "VBP", "IAMP")
 ROWS_ABOVE = ("CPM", "CNU")
 PAIRS = ("X1.M1", "X2.M1")
@@ -158,22 +160,22 @@ class Layout:
             if current:
                 last_device, last_width, _, right = current[-1]
                 if width == last_width and device.model == last_device.model and right in ends:
-                    left = right
-                    current.append((device, width, left, (ends - {left}).pop() if len(ends) > 1 else left))
+                    current.append((device, width, right, device.source if right == device.drain else device.drain))
                     continue
                 groups.append(current)
             following = fingers[index + 1][0] if index + 1 < len(fingers) else None
-            shared = ends & {following.drain, following.source} if following else set()
-            left = (ends - shared).pop() if ends - shared else device.drain
-            right = (ends - {left}).pop() if len(ends) > 1 else left
+            shared = {following.drain, following.source} if following else set()
+            left = next((net for net in (device.drain, device.source) if net not in shared), device.drain)
+            right = device.source if left == device.drain else device.drain
             current = [(device, width, left, right)]
         groups.append(current)
         return groups
 
-    def misc_row(self, channel, frame, x, names, kind, connected):
+    def misc_row(self, channel, frame, x, names, kind, connected, gaps=None):
         implant = "nsdm" if kind == "n" else "psdm"
         first, tallest = x, 0.0
         for group in self.islands(names):
+            x += (gaps or {}).get(group[0][0].name, 0.0)
             width = group[0][1]
             columns = [group[0][2]] + [finger[3] for finger in group]
             start = x
@@ -214,35 +216,64 @@ class Layout:
 
     @staticmethod
     def arrange(units):
-        """Two rows, every net on point-symmetric cell pairs about the array centre, odd units paired across nets at the middle."""
+        """Two rows about one centre. Every net sits on cells that are point images of each other, and the
+        two sides of a bleed (B1PA and B1NA, say) are also mirror images about the vertical axis."""
         groups = defaultdict(list)
         for unit in units:
             groups[unit[0].drain].append(unit)
         columns = (len(units) + 1) // 2
-        image = lambda cell: (1 - cell[0], columns - 1 - cell[1])
+        point = lambda cell: (1 - cell[0], columns - 1 - cell[1])
+        mirror = lambda cell: (cell[0], columns - 1 - cell[1])
+        same = lambda cell: cell
+        quad = (same, point, mirror, lambda cell: point(mirror(cell)))
         free = sorted(((row, column) for row in (0, 1) for column in range(columns)),
                       key=lambda cell: (abs(cell[1] - (columns - 1) / 2), cell[1], cell[0]))
         placed = {}
 
-        def take_pair():
+        def take(*images):
             for cell in free:
-                if image(cell) in free and image(cell) != cell:
-                    free.remove(cell)
-                    free.remove(image(cell))
-                    return cell, image(cell)
-            raise SystemExit("unit array: no free cell pair")
+                cells = [image(cell) for image in images]
+                if len(set(cells)) == len(cells) and all(other in free for other in cells):
+                    for other in cells:
+                        free.remove(other)
+                    return cells
+            return None
 
-        singles = [groups[net].pop() for net in sorted(groups, key=lambda net: (-len(groups[net]), net)) if len(groups[net]) % 2]
+        def put(cells, nets):
+            for cell, net in zip(cells, nets):
+                placed[cell] = groups[net].pop()
+
+        other_side = lambda net: net[:2] + "N" + net[3:]
+        pairs = [(net, other_side(net)) for net in sorted(groups) if len(net) > 2 and net[2] == "P"
+                 and len(groups.get(other_side(net), [])) == len(groups[net])]
+        own = [net for net in sorted(groups) if all(net not in pair for pair in pairs)]
+        size = lambda net: (-len(groups[net]), net)
+
+        # odd units: one pair of sides on the axis column, the others mirrored, other nets' in point pairs
+        odd = sorted((pair for pair in pairs if len(groups[pair[0]]) % 2), key=lambda pair: size(pair[0])[::-1])
+        for index, pair in enumerate(reversed(odd)):
+            cells = take(same, point) if index == 0 and columns % 2 else None
+            put(cells or take(same, mirror) or take(same, point), pair)
+        singles = [net for net in sorted(own, key=size) if len(groups[net]) % 2]
         while len(singles) > 1:
-            first, second = take_pair()
-            placed[first], placed[second] = singles.pop(0), singles.pop(0)
-        while any(groups.values()):
-            for net in sorted(groups, key=lambda net: (-len(groups[net]), net)):
-                if groups[net]:
-                    first, second = take_pair()
-                    placed[first], placed[second] = groups[net].pop(), groups[net].pop()
-        if singles:
-            placed[free[-1]] = singles[0]
+            put(take(same, point), singles[:2])
+            singles = singles[2:]
+
+        # then four cells at a time, the largest nets first in each round
+        while True:
+            tokens = [pair for pair in pairs if len(groups[pair[0]]) >= 2] + [(net,) * 2 for net in own if len(groups[net]) >= 4]
+            if not tokens:
+                break
+            for token in sorted(tokens, key=lambda token: size(token[0])):
+                cells = take(*quad)
+                if cells is None:
+                    cells = take(same, point) + take(same, point)
+                put(cells, (token[0], token[0], token[1], token[1]))
+        for net in sorted(own, key=size):
+            while len(groups[net]) >= 2:
+                put(take(same, point), (net, net))
+        for net in singles:
+            put([free[-1]], (net,))
         return placed, columns
 
     def unit_row(self, channel, frame, x0, cells, pitch, width, length, kind, rotated, rail_net, left, right, rail_right):
@@ -313,7 +344,7 @@ class Layout:
             self.poly_contact(frame, contact_x, band[0] + 0.3)
             self.drop(channel, frame, contact_x, band[0] + 0.3, gate)
         frame.box(implant, x0 - 0.125, bottom - 0.125, right_edge + 0.125, top + 0.125)
-        return right_edge, far_y + TAP / 2, rail_y
+        return right_edge, (strips[2] + strips[-3] + width) / 2
 
     # channels and jumpers
 
@@ -326,7 +357,7 @@ class Layout:
         spans = defaultdict(list)
         for (channel, net) in tracks:
             spans[net].append(channel)
-        taken = [x for x, _ in self.risers.values()]
+        taken = [(x, net) for net, (x, _) in self.risers.items()]
         for net, (x, start) in self.risers.items():
             ys = [tracks[channel, net] for channel in spans[net]]
             self.drawing.box("met4", x - 0.2, start - 0.2, x + 0.2, max(ys) + 0.65)
@@ -342,7 +373,7 @@ class Layout:
                 continue
             points = [x for channel in spans[net] for x, _, drop_net in self.drops[channel] if drop_net == net]
             x = self.free_jumper(net, sum(points) / len(points), spans[net], taken, "CNU" in spans[net])
-            taken.append(x)
+            taken.append((x, net))
             ys = [tracks[channel, net] for channel in spans[net]]
             self.drawing.box("met3", x - JUMPER / 2, min(ys) - 0.2, x + JUMPER / 2, max(ys) + 0.2)
             for channel in spans[net]:
@@ -380,7 +411,8 @@ class Layout:
         drops = [x for channel in channels for x, _, drop_net in self.drops[channel] if drop_net == net]
         for step in range(2000):
             x = snap(preferred + (step // 2) * 0.1 * (1 if step % 2 else -1))
-            if all(abs(x - other) >= JUMPER_PITCH for other in taken) and all(abs(x - other) >= 0.45 for other in drops) \
+            if all(abs(x - other) >= (SIGNAL_PITCH if {net, other_net} & set(SIGNALS) else JUMPER_PITCH)
+                   for other, other_net in taken) and all(abs(x - other) >= 0.45 for other in drops) \
                     and not (low and self.keep_out[0] <= x <= self.keep_out[1]):
                 return x
         raise SystemExit(f"no room for the jumper of {net}")
@@ -434,7 +466,7 @@ class Layout:
         cnu_top = cnu_bottom + height("CNU")
         self.channels["CNU"] = cnu_top
         for row, frame in ((1, Frame(drawing, cnu_bottom, -1)), (0, Frame(drawing, cnu_top, 1))):
-            n_right, far_top, _ = self.unit_row("CNU", frame, x0, row_of(n_cells, n_columns, row), NMOS_PITCH,
+            n_right, _ = self.unit_row("CNU", frame, x0, row_of(n_cells, n_columns, row), NMOS_PITCH,
                                                 amp.NMOS_UNIT[0], amp.NMOS_UNIT[1], "n", row == 1, "VSS", left,
                                                 right, plan["n_right"] + 1.0)
         far_bottom = cnu_top + n_top + TAP_GAP
@@ -448,7 +480,7 @@ class Layout:
         frame.square("mcon", left + TAP / 2, 0.3 + TAP / 2, CUT)
         frame.square("met1", left + TAP / 2, 0.3 + TAP / 2, 0.29, 0.23)
         self.drop("CNM", frame, left + TAP / 2, 0.3 + TAP / 2, "VSS")
-        n_misc_right = self.misc_row("CNM", frame, x0, NMOS_ROW, "n", connected)
+        n_misc_right = self.misc_row("CNM", frame, x0, NMOS_ROW, "n", connected, {"RP1": plan.get("n_gap", 0.0)})
         block_bottom = 0.0
         drawing.box("tap", left, block_bottom, left + TAP, frame.y(0.3))
         drawing.box("tap", right - TAP, block_bottom, right, frame.y(0.3))
@@ -499,7 +531,7 @@ class Layout:
         cpu_top = cpu_bottom + height("CPU")
         self.channels["CPU"] = cpu_top
         for row, frame in ((1, Frame(drawing, cpu_bottom, -1)), (0, Frame(drawing, cpu_top, 1))):
-            p_right, _, _ = self.unit_row("CPU", frame, x0, row_of(p_cells, p_columns, row), PMOS_PITCH,
+            p_right, p_centre = self.unit_row("CPU", frame, x0 + plan.get("p_array_shift", 0.0), row_of(p_cells, p_columns, row), PMOS_PITCH,
                                           amp.PMOS_UNIT[0], amp.PMOS_UNIT[1], "p", row == 1, "VDDA", left, right, right)
         block_top = cpu_top + p_top + TAP_GAP + TAP
         drawing.box("tap", left, cpm_top + 0.3, left + TAP, block_top)
@@ -522,11 +554,16 @@ class Layout:
         column = lambda name, index: self.placed[name] - SD / 2 + index * (SD + self.devices[name].l)
         n_anchor = (column("X2.M1", 4) + column("X1.M1", 0)) / 2
         p_anchor = (self.placed["C2N"] + self.devices["C2N"].l + self.placed["C1P"]) / 2
-        middle = column("X1.M1", 2) + 1.5
-        risers = {"O1P": column("X1.M1", 2) - 0.5, "O1N": column("X1.M1", 4) + 0.5,
-                  "G2P": column("X2.M1", 2) - 0.5, "G2N": column("X1.M1", 4) + 1.5}
+        # the p array, the stage-1 pair and the capacitors share one vertical axis
+        axis = column("X1.M1", 2)
+        target = max(axis, p_centre, n_right + 2.0 + amp.COUPLING_SIDE + 0.28)
+        move = target - axis
+        risers = {"O1P": column("X1.M1", 0) + move - 0.5, "O1N": column("X1.M1", 4) + move + 0.5,
+                  "G2P": column("X2.M1", 2) + move - 0.5, "G2N": column("X1.M1", 4) + move + 1.5}
         return {"counts": counts, "right": max(n_misc_right, p_misc_right, p_right, mim_right) + 1.5,
-                "n_right": n_right, "middle": middle, "risers": risers, "connected": connected, "p_shift": max(0.0, plan.get("p_shift", 0.0) + n_anchor - p_anchor)}
+                "n_right": n_right, "middle": target + 1.5, "risers": risers, "connected": connected,
+                "n_gap": plan.get("n_gap", 0.0) + move, "p_array_shift": plan.get("p_array_shift", 0.0) + target - p_centre,
+                "p_shift": max(0.0, plan.get("p_shift", 0.0) + n_anchor + move - p_anchor)}
 
 
 def main():
@@ -534,11 +571,13 @@ def main():
     parser.add_argument("--out", default="build/layout/carrier_amp.gds")
     arguments = parser.parse_args()
     plan = Layout().build()
-    plan = Layout().build(plan)
+    for _ in range(2):
+        plan = Layout().build(plan)
     layout = Layout()
     layout.build(plan)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    layout.drawing.library.write_gds(arguments.out)
+    # a fixed time stamp keeps the file the same from one build to the next
+    layout.drawing.library.write_gds(arguments.out, timestamp=datetime(2000, 1, 1))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,62 @@
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "layout"))
+import gen_carrier_amp as amp  # noqa: E402
+from carrier_amp import Layout  # noqa: E402
+
+
+def test_committed_netlists_are_the_generator_output():
+    assert (ROOT / "cells/carrier_amp.spice").read_text() == amp.carrier_amp()
+    assert (ROOT / "cells/amp_stage.spice").read_text() == amp.amp_stage()
+
+
+@pytest.mark.parametrize("name", ["carrier_amp.spice", "amp_stage.spice"])
+def test_netlists_hold_no_ideal_element(name):
+    for line in (ROOT / "cells" / name).read_text().splitlines():
+        assert not line or line[0] in "*X." or line.startswith(".subckt") or line.startswith(".ends"), line
+
+
+def test_stages_are_expanded_with_the_instance_nets():
+    devices = {device.name: device for device in amp.flat() if isinstance(device, amp.Mos)}
+    first, second = devices["X1.M1"], devices["X2.M2"]
+    assert (first.drain, first.gate, first.source, first.w) == ("O1N", "INP", "T1", 10)
+    assert (second.drain, second.gate, second.source, second.w) == ("OUTP", "G2N", "T2", 4)
+    assert devices["X2.M5"].gate == "CLAMP" and devices["X2.M5"].source == "OUTP"
+
+
+def unit(net, index):
+    upper = amp.Mos(f"{net}_{index}A", net, "IAMP", f"U{net}_{index}", "VSS", amp.NMOS, 0.5, 20)
+    return upper, amp.Mos(f"{net}_{index}B", f"U{net}_{index}", "IAMP", "VSS", "VSS", amp.NMOS, 0.5, 20)
+
+
+@pytest.mark.parametrize("counts", [{"A": 4, "B": 4, "C": 5, "D": 11, "K": 1}, {"D": 11, "C": 5, "A": 4, "B": 4, "K": 1},
+                                    {"A": 2, "B": 6}])
+def test_unit_arrangement_is_common_centroid(counts):
+    units = [unit(net, index) for net, count in counts.items() for index in range(count)]
+    placed, columns = Layout.arrange(units)
+    assert sorted(id(item) for item in placed.values()) == sorted(id(item) for item in units)
+    assert all(row in (0, 1) and 0 <= column < columns for row, column in placed)
+    cells = defaultdict(list)
+    for cell, item in placed.items():
+        cells[item[0].drain].append(cell)
+    centre = ((columns - 1) / 2, 0.5)
+    for net, count in counts.items():
+        column = sum(cell[1] for cell in cells[net]) / count
+        row = sum(cell[0] for cell in cells[net]) / count
+        if count % 2 == 0:
+            assert (column, row) == pytest.approx(centre)
+        elif count > 1:
+            assert abs(column - centre[0]) <= 0.5 / count + 1e-9 and abs(row - centre[1]) <= 0.5 / count + 1e-9
+
+
+def test_a_unit_on_a_net_of_its_own_is_still_placed():
+    units = [unit("A", index) for index in range(4)] + [unit("B", index) for index in range(3)] + [unit("X", 0)]
+    placed, _ = Layout.arrange(units)
+    assert sum(item[0].drain == "X" for item in placed.values()) == 1
+    assert len(placed) == 8
