@@ -109,7 +109,7 @@ class Layout:
     # contacts
 
     def sd_contacts(self, frame, x, bottom, top, drop):
-        """licons along a source or drain stripe, li over them, and the mcon where the drop leaves."""
+        """Contacts along a source or drain stripe, with the mcon where its drop leaves."""
         count = max(1, int((top - bottom - 0.12) / (2 * CUT)))
         first = (bottom + top) / 2 - (count - 1) * CUT
         for index in range(count):
@@ -142,7 +142,7 @@ class Layout:
     # misc rows
 
     def islands(self, names):
-        """fingers in row order, grouped into shared diffusions"""
+        """Fingers in row order, grouped into shared diffusions."""
         fingers = []
         for name in names:
             device = self.devices[name]
@@ -171,7 +171,7 @@ class Layout:
         groups.append(current)
         return groups
 
-    def misc_row(self, channel, frame, x, names, kind, connected, gaps=None):
+    def misc_row(self, channel, frame, x, names, kind, gaps=None):
         implant = "nsdm" if kind == "n" else "psdm"
         first, tallest = x, 0.0
         for group in self.islands(names):
@@ -181,7 +181,7 @@ class Layout:
             start = x
             for index, net in enumerate(columns):
                 column_x = x + SD / 2
-                if net in connected:
+                if net in self.connected:
                     pad = self.sd_contacts(frame, column_x, DIFF_EDGE, DIFF_EDGE + width, True)
                     self.drop(channel, frame, column_x, pad, net)
                 x += SD
@@ -205,8 +205,8 @@ class Layout:
 
     def units(self, model):
         result = []
+        unit_length = amp.NMOS_UNIT[1] if model == amp.NMOS else amp.PMOS_UNIT[1]
         for name, device in self.devices.items():
-            unit_length = amp.NMOS_UNIT[1] if model == amp.NMOS else amp.PMOS_UNIT[1]
             if device.model == model and device.l == unit_length and name.endswith("A"):
                 lower = self.devices[name[:-1] + "B"]
                 if device.source != lower.drain:
@@ -250,8 +250,8 @@ class Layout:
         size = lambda net: (-len(groups[net]), net)
 
         # odd units: one pair of sides on the axis column, the others mirrored, other nets' in point pairs
-        odd = sorted((pair for pair in pairs if len(groups[pair[0]]) % 2), key=lambda pair: size(pair[0])[::-1])
-        for index, pair in enumerate(reversed(odd)):
+        odd = sorted((pair for pair in pairs if len(groups[pair[0]]) % 2), key=lambda pair: (len(groups[pair[0]]), pair[0]))
+        for index, pair in enumerate(odd):
             cells = take(same, point) if index == 0 and columns % 2 else None
             put(cells or take(same, mirror) or take(same, point), pair)
         singles = [net for net in sorted(own, key=size) if len(groups[net]) % 2]
@@ -299,32 +299,31 @@ class Layout:
         far_y = top + TAP_GAP + TAP / 2
 
         for position in range(len(cells) + 2):
-            left, right = strips[2 * position], strips[2 * position + 1]
-            unit = None if position in (0, len(cells) + 1) else cells[position - 1]
+            first, second = strips[2 * position], strips[2 * position + 1]
             if position in (0, len(cells) + 1):
-                for strip in (left, right):
+                for strip in (first, second):
                     frame.box("diff", strip, bottom, strip + width, top)
                     for y in (near_contact, far_contact):
                         frame.square("licon", strip + width / 2, y, CUT)
                     frame.box("li", strip + width / 2 - CUT / 2, rail_y, strip + width / 2 + CUT / 2, near_contact + 0.165)
                     frame.box("li", strip + width / 2 - CUT / 2, far_contact - 0.165, strip + width / 2 + CUT / 2, far_y)
-                poly_left = left - 0.15 if position else left - 0.6
-                poly_right = right + width + 0.6 if position else right + width + 0.15
+                poly_left = first - 0.15 if position else first - 0.6
+                poly_right = second + width + 0.6 if position else second + width + 0.15
                 frame.box("poly", poly_left, band[0], poly_right, band[1])
-                contact_x = left - 0.3 - CUT / 2 if position == 0 else right + width + 0.3 + CUT / 2
+                contact_x = first - 0.3 - CUT / 2 if position == 0 else second + width + 0.3 + CUT / 2
                 frame.square("licon", contact_x, band[0] + 0.3, CUT)
                 frame.square("npc", contact_x, band[0] + 0.3, CUT + 0.2)
                 frame.box("li", contact_x - CUT / 2, rail_y, contact_x + CUT / 2, band[0] + 0.3 + 0.165)
                 continue
-            if unit is None:
+            if cells[position - 1] is None:
                 continue
-            upper, lower = unit
-            drain_strip, rail_strip = (right, left) if rotated else (left, right)
-            for strip in (left, right):
+            upper, lower = cells[position - 1]
+            drain_strip, rail_strip = (second, first) if rotated else (first, second)
+            for strip in (first, second):
                 frame.box("diff", strip, bottom, strip + width, top)
                 frame.square("licon", strip + width / 2, near_contact, CUT)
                 frame.square("licon", strip + width / 2, far_contact, CUT)
-            frame.box("li", left + width / 2 - CUT / 2 - 0.08, far_contact - CUT / 2, right + width / 2 + CUT / 2 + 0.08,
+            frame.box("li", first + width / 2 - CUT / 2 - 0.08, far_contact - CUT / 2, second + width / 2 + CUT / 2 + 0.08,
                       far_contact + CUT / 2)
             drain_x = drain_strip + width / 2
             frame.square("li", drain_x, near_contact, CUT, CUT + 0.16)
@@ -359,9 +358,8 @@ class Layout:
             spans[net].append(channel)
         taken = [(x, net) for net, (x, _) in self.risers.items()]
         for net, (x, start) in self.risers.items():
-            ys = [tracks[channel, net] for channel in spans[net]]
-            self.drawing.box("met4", x - 0.2, start - 0.2, x + 0.2, max(ys) + 0.65)
-            ys = None
+            top = max(tracks[channel, net] for channel in spans[net])
+            self.drawing.box("met4", x - 0.2, start - 0.2, x + 0.2, top + 0.65)
             for channel in spans[net]:
                 y = tracks[channel, net]
                 self.landings[channel].append((x, net))
@@ -407,13 +405,13 @@ class Layout:
                         self.drawing.box("met1", low, tracks[channel, net] - 0.16, high, tracks[channel, net] + 0.16)
         return tracks
 
-    def free_jumper(self, net, preferred, channels, taken, low):
+    def free_jumper(self, net, preferred, channels, taken, reaches_array):
         drops = [x for channel in channels for x, _, drop_net in self.drops[channel] if drop_net == net]
         for step in range(2000):
             x = snap(preferred + (step // 2) * 0.1 * (1 if step % 2 else -1))
             if all(abs(x - other) >= (SIGNAL_PITCH if {net, other_net} & set(SIGNALS) else JUMPER_PITCH)
                    for other, other_net in taken) and all(abs(x - other) >= 0.45 for other in drops) \
-                    and not (low and self.keep_out[0] <= x <= self.keep_out[1]):
+                    and not (reaches_array and self.keep_out[0] <= x <= self.keep_out[1]):
                 return x
         raise SystemExit(f"no room for the jumper of {net}")
 
@@ -448,7 +446,7 @@ class Layout:
             terminals[mim.top] += 1
             terminals[mim.bottom] += 1
         plan = plan or {"counts": defaultdict(int), "right": 0.0, "n_right": 0.0, "connected": set(terminals)}
-        connected = self.connected = plan["connected"]
+        self.connected = plan["connected"]
         height = lambda channel: 0.3 + TRACK_PITCH * max(plan["counts"][channel], 1)
 
         n_cells, n_columns = self.arrange(self.units(amp.NMOS))
@@ -467,8 +465,8 @@ class Layout:
         self.channels["CNU"] = cnu_top
         for row, frame in ((1, Frame(drawing, cnu_bottom, -1)), (0, Frame(drawing, cnu_top, 1))):
             n_right, _ = self.unit_row("CNU", frame, x0, row_of(n_cells, n_columns, row), NMOS_PITCH,
-                                                amp.NMOS_UNIT[0], amp.NMOS_UNIT[1], "n", row == 1, "VSS", left,
-                                                right, plan["n_right"] + 1.0)
+                                       amp.NMOS_UNIT[0], amp.NMOS_UNIT[1], "n", row == 1, "VSS", left, right,
+                                       plan["n_right"] + 1.0)
         far_bottom = cnu_top + n_top + TAP_GAP
 
         # n misc row and its channel
@@ -480,7 +478,7 @@ class Layout:
         frame.square("mcon", left + TAP / 2, 0.3 + TAP / 2, CUT)
         frame.square("met1", left + TAP / 2, 0.3 + TAP / 2, 0.29, 0.23)
         self.drop("CNM", frame, left + TAP / 2, 0.3 + TAP / 2, "VSS")
-        n_misc_right = self.misc_row("CNM", frame, x0, NMOS_ROW, "n", connected, {"RP1": plan.get("n_gap", 0.0)})
+        n_misc_right = self.misc_row("CNM", frame, x0, NMOS_ROW, "n", {"RP1": plan.get("n_gap", 0.0)})
         block_bottom = 0.0
         drawing.box("tap", left, block_bottom, left + TAP, frame.y(0.3))
         drawing.box("tap", right - TAP, block_bottom, right, frame.y(0.3))
@@ -524,15 +522,16 @@ class Layout:
         frame.square("mcon", left + TAP / 2, 0.3 + TAP / 2, CUT)
         frame.square("met1", left + TAP / 2, 0.3 + TAP / 2, 0.29, 0.23)
         self.drop("CPM", frame, left + TAP / 2, 0.3 + TAP / 2, "VDDA")
-        p_misc_right = self.misc_row("CPM", frame, x0 + plan.get("p_shift", 0.0), PMOS_ROW, "p", connected)
+        p_misc_right = self.misc_row("CPM", frame, x0 + plan.get("p_shift", 0.0), PMOS_ROW, "p")
         nwell_bottom = frame.y(0.3) - 0.3
 
         cpu_bottom = cpm_top + DIFF_EDGE + p_width + 0.3 + 0.6 + p_top + TAP_GAP + TAP
         cpu_top = cpu_bottom + height("CPU")
         self.channels["CPU"] = cpu_top
         for row, frame in ((1, Frame(drawing, cpu_bottom, -1)), (0, Frame(drawing, cpu_top, 1))):
-            p_right, p_centre = self.unit_row("CPU", frame, x0 + plan.get("p_array_shift", 0.0), row_of(p_cells, p_columns, row), PMOS_PITCH,
-                                          amp.PMOS_UNIT[0], amp.PMOS_UNIT[1], "p", row == 1, "VDDA", left, right, right)
+            p_right, p_centre = self.unit_row("CPU", frame, x0 + plan.get("p_array_shift", 0.0), row_of(p_cells, p_columns, row),
+                                              PMOS_PITCH, amp.PMOS_UNIT[0], amp.PMOS_UNIT[1], "p", row == 1, "VDDA", left,
+                                              right, right)
         block_top = cpu_top + p_top + TAP_GAP + TAP
         drawing.box("tap", left, cpm_top + 0.3, left + TAP, block_top)
         drawing.box("tap", right - TAP, cpm_top + 0.3, right, block_top)
