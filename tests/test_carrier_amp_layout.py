@@ -60,3 +60,20 @@ def test_a_unit_on_a_net_of_its_own_is_still_placed():
     placed, _ = Layout.arrange(units)
     assert sum(item[0].drain == "X" for item in placed.values()) == 1
     assert len(placed) == 8
+
+
+def test_bleed_sides_are_mirror_images():
+    counts = {"B1PA": 3, "B1NA": 3, "B1PB": 11, "B1NB": 11, "B2PA": 1, "B2NA": 1, "PM": 8, "VB2": 2, "VGR": 1}
+    units = [unit(net, index) for net, count in counts.items() for index in range(count)]
+    placed, columns = Layout.arrange(units)
+    cells = defaultdict(set)
+    for cell, item in placed.items():
+        cells[item[0].drain].add(cell)
+    for side_p in ("B1PA", "B1PB"):
+        side_n = side_p[:2] + "N" + side_p[3:]
+        assert {(row, columns - 1 - column) for row, column in cells[side_p]} == cells[side_n]
+    assert {column for _, column in cells["B2PA"] | cells["B2NA"]} == {(columns - 1) // 2}
+    # an odd side keeps one unit a column off the axis, which the axis pair B2PA and B2NA holds
+    for net in ("B1PB", "B1NB", "PM"):
+        assert sum(column for _, column in cells[net]) / counts[net] == pytest.approx((columns - 1) / 2, abs=1.0 / counts[net] + 1e-9)
+    assert sum(column for _, column in cells["PM"]) / counts["PM"] == pytest.approx((columns - 1) / 2)
