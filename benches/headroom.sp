@@ -1,4 +1,4 @@
-headroom: operating points of every block, no carrier, both ranges
+headroom: saturation margin of every current source and cascode, no carrier, both ranges
 .param vdd=1.8
 .include $ROOT/cells/wake_rx.spice
 .include $ROOT/benches/stimulus.spice
@@ -11,45 +11,71 @@ xcoil inp inn vcm field coil emf=0
 VFIELD field 0 0
 CDATA data 0 5f
 
+* thermal voltage of the run, for the weak-inversion floor
+BUT ut 0 v=8.617333e-5*(temper+273.15)
+
+* Devices are read by name, so the bench runs on the schematic only (--schematic). Each line of
+* saturation.txt holds range, type, device, vds, vdsat and kT/q, and headroom_measure.py takes
+* the margin as vds less max(vdsat, 4 kT/q). The floor is there because BSIM4's vdsat falls to
+* 40 to 60 mV in weak inversion, where a drain needs about 4 kT/q to reach its saturated current.
+* Self-cascode and stacked units are read at their top device, since the lower one is in triode
+* by design. Devices whose drain rests at a rail at idle (comparator loads, the second slicer
+* stage, the output current limits, the peak charge limit) are left out.
 .control
-op
-let vdda = v(vdda)
+let pass = 0
+foreach range high low
+  if pass > 0
+    alter VRANGE dc=0
+  end
+  op
+  let kt = v(ut)
 
-* bias outputs, drain to the far rail
-let bias_iamp_v = vdda - v(xrx.iamp)
-let bias_idet_v = vdda - v(xrx.idet)
-let bias_ires_v = vdda - v(xrx.ires)
-let bias_islc_v = v(xrx.islc)
-let bias_idlt_v = v(xrx.idlt)
-let vcm_v = v(vcm)
+  * nmos current sources, cascodes and the amplifier input pairs
+  foreach device xbias.xmn1t xbias.xmn2t xbias.xmn3t xamp.xmm0_01a xamp.xmm0_02a xamp.xmm0_03a
+  + xamp.xmm0_04a xamp.xmc1 xamp.xmt0_01a xamp.xmt0_02a xamp.xmt0_03a xamp.xmt0_04a xamp.xmc1t
+  + xamp.xmt1a_01a xamp.xmt1a_02a xamp.xmt1a_03a xamp.xmt1a_04a xamp.xmt1a_05a xamp.xmt1b_01a
+  + xamp.xmt1b_02a xamp.xmt1b_03a xamp.xmt1b_04a xamp.xmt1b_05a xamp.xmt1b_06a xamp.xmt1b_07a
+  + xamp.xmt1b_08a xamp.xmt1b_09a xamp.xmt1b_10a xamp.xmt1b_11a xamp.xmc1d xamp.xmc2t xamp.xmt2a_01a
+  + xamp.xmt2a_02a xamp.xmt2a_03a xamp.xmt2a_04a xamp.xmt2b_01a xamp.xmt2b_02a xamp.xmt2b_03a
+  + xamp.xmt2b_04a xamp.xmt2b_05a xamp.xmt2b_06a xamp.xmt2b_07a xamp.xmt2b_08a xamp.xmt2b_09a
+  + xamp.xmt2b_10a xamp.xmc2d xamp.xmk0a xamp.x1.xm1 xamp.x1.xm2 xamp.x2.xm1 xamp.x2.xm2 xdet.xmse
+  + xdet.xmsr xslicer.xmnq xslicer.xmrl
+    unlet vds vdsat
+    let vds = @m.xrx.{$device}.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat = @m.xrx.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    echo $range nfet $device $&vds $&vdsat $&kt >> saturation.txt
+  end
 
-* carrier amplifier: tail cascode, pair and bleed cascode of each stage
-let amp_tail1_v = v(xrx.xamp.t1) - v(xrx.xamp.t1a)
-let amp_pair1_v = v(xrx.xamp.o1p) - v(xrx.xamp.t1)
-let amp_bleed1_v = v(xrx.xamp.b1pa) - v(xrx.xamp.o1p)
-let amp_tail2_v = v(xrx.xamp.t2) - v(xrx.xamp.t2a)
-let amp_pair2_v = v(xrx.outp) - v(xrx.xamp.t2)
-let amp_bleed2_v = v(xrx.xamp.b2pa) - v(xrx.outp)
-let amp_out_v = v(xrx.outp)
+  * pmos current sources and cascodes
+  foreach device xbias.xmp1t xbias.xmp2t xbias.xmp3t xbias.xmp4 xbias.xmp5t xamp.xmp0_01a
+  + xamp.xmp0_02a xamp.xmp0_03a xamp.xmp0_04a xamp.xmp0_05a xamp.xmp0_06a xamp.xmp0_07a xamp.xmp0_08a
+  + xamp.xmc1p xamp.xmb1pa_01a xamp.xmb1pa_02a xamp.xmb1pa_03a xamp.xmb1pb_01a xamp.xmb1pb_02a
+  + xamp.xmb1pb_03a xamp.xmb1pb_04a xamp.xmb1pb_05a xamp.xmb1pb_06a xamp.xmb1pb_07a xamp.xmb1pb_08a
+  + xamp.xmb1pb_09a xamp.xmb1pb_10a xamp.xmb1pb_11a xamp.xmd1p xamp.xmc1n xamp.xmb1na_01a
+  + xamp.xmb1na_02a xamp.xmb1na_03a xamp.xmb1nb_01a xamp.xmb1nb_02a xamp.xmb1nb_03a xamp.xmb1nb_04a
+  + xamp.xmb1nb_05a xamp.xmb1nb_06a xamp.xmb1nb_07a xamp.xmb1nb_08a xamp.xmb1nb_09a xamp.xmb1nb_10a
+  + xamp.xmb1nb_11a xamp.xmd1n xamp.xmc2p xamp.xmb2pa_01a xamp.xmb2pb_01a xamp.xmb2pb_02a
+  + xamp.xmb2pb_03a xamp.xmb2pb_04a xamp.xmb2pb_05a xamp.xmb2pb_06a xamp.xmb2pb_07a xamp.xmb2pb_08a
+  + xamp.xmb2pb_09a xamp.xmb2pb_10a xamp.xmd2p xamp.xmc2n xamp.xmb2na_01a xamp.xmb2nb_01a
+  + xamp.xmb2nb_02a xamp.xmb2nb_03a xamp.xmb2nb_04a xamp.xmb2nb_05a xamp.xmb2nb_06a xamp.xmb2nb_07a
+  + xamp.xmb2nb_08a xamp.xmb2nb_09a xamp.xmb2nb_10a xamp.xmd2n xamp.xmv1a xamp.xmv2a xamp.xmr0a
+  + xslicer.xmt1 xslicer.xmt2 xslicer.xmi1 xslicer.xmi2 xslicer.xmi3 xslicer.xmi4 xslicer.xmpn
+  + xslicer.xmpp xslicer.xmpr xslicer.xmkt xslicer.xmps xslicer.xmbt
+    unlet vds vdsat
+    let vds = @m.xrx.{$device}.msky130_fd_pr__pfet_01v8[vds]
+    let vdsat = @m.xrx.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+    echo $range pfet $device $&vds $&vdsat $&kt >> saturation.txt
+  end
 
-* detector sink and slicer tail
-let env_v = v(xrx.env)
-let ref_v = v(xrx.ref)
-let slicer_tail_v = vdda - v(xrx.xslicer.s1)
-let slicer_load_v = v(xrx.xslicer.d1)
-print bias_iamp_v bias_idet_v bias_ires_v bias_islc_v bias_idlt_v vcm_v
-print amp_tail1_v amp_pair1_v amp_bleed1_v amp_tail2_v amp_pair2_v amp_bleed2_v amp_out_v
-print env_v ref_v slicer_tail_v slicer_load_v
-
-* low range
-alter VRANGE dc=0
-op
-let low_bias_idet_v = v(vdda) - v(xrx.idet)
-let low_bias_idlt_v = v(xrx.idlt)
-let low_amp_tail1_v = v(xrx.xamp.t1) - v(xrx.xamp.t1a)
-let low_amp_tail2_v = v(xrx.xamp.t2) - v(xrx.xamp.t2a)
-let low_env_v = v(xrx.env)
-let low_slicer_tail_v = v(vdda) - v(xrx.xslicer.s1)
-print low_bias_idet_v low_bias_idlt_v low_amp_tail1_v low_amp_tail2_v low_env_v low_slicer_tail_v
+  * levels that set the headroom
+  echo {$range}_vcm_v = $&v(vcm)
+  echo {$range}_stage1_tail_v = $&v(xrx.xamp.t1)
+  echo {$range}_stage2_tail_v = $&v(xrx.xamp.t2)
+  echo {$range}_stage2_gate_v = $&v(xrx.xamp.vb2)
+  echo {$range}_out_v = $&v(xrx.outp)
+  echo {$range}_ires_v = $&v(xrx.ires)
+  echo {$range}_env_v = $&v(xrx.env)
+  let pass = pass + 1
+end
 .endc
 .end

@@ -34,15 +34,20 @@ XMP3S IDET RANGE PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29
 XMP3T PD3 PG PS3 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 $ 45 nA more in low range
 XMP3B PS3 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
 XMP3D VSS RANGE_B PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, keeps PD3 off the supply in high range
-XMP4T IRES PG PS4 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector resistor replicas, 5 nA
-XMP4B PS4 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IRES is one long device with the unit's weak-inversion W/L (the bottom's 1/8 less the top's
+* share, 17/16 of 8 um). Its output sits under three stacked nfet VGS in the detector, and at
+* ss, 0 C, 1.62 V that leaves too little for a self-cascode's triode drop as well.
+XMP4 IRES PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector resistor replicas, 5 nA within 2 %
 XMP5T VCM PG PS5 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ common-mode generator, 10 nA
 XMP5B PS5 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
 * common mode for the coil centre tap
-* two stacked nfet diodes track the stage-1 pair VGS with body effect plus its tail headroom
-XMV1 VCM VCM VM1 VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ upper diode, body effect as in the pair
-XMV2 VM1 VM1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lower diode stands for the tail
+* VCM is the stage-1 pair VGS, body effect included, above a copy of the amplifier's tail-unit gate
+* level. The stage-1 tail node then sits one cascode VGS above the tail units, and that level
+* tracks the units and the pair over process and temperature, where a plain diode would fall hot.
+XMV1 VCM VCM VM1 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ stage-1 pair density, 4 nA/um as 40 nA on W = 10
+XMV2A VM1 VM1 VM2 VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail-unit density, 5 nA on 0.5/40
+XMV2B VM2 VM1 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, the models end at L = 20
 
 * estimated wire loads, removed once drawn
 CW1 RANGE_B VSS 2f
@@ -51,4 +56,5 @@ CW3 NS0 VSS 1f
 CW4 PS0 VSS 1f
 CW5 VM1 VSS 1f
 CW6 PD3 VSS 1f
+CW7 VM2 VSS 1f
 .ends bias

@@ -10,7 +10,7 @@ XCN GN INN sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 mf=1
 * their own density, so ENV and REF sit one lower-diode VGS (about 0.3 V) above VSS.
 XMRR IRES IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ eight resistor units, 0.63 nA each
 XMB2 VB VB VM VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 m=2 $ two followers
-XMB1 VM VM VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 0.30 V at 5 nA
+XMB1 VM VM VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ 0.26 to 0.39 V at 5 nA, high enough for the sinks in low range at ff, 70 C
 
 * coupling resistors
 * one unit against eight in the replica, 8 UT/IRES (about 54 MOhm). A saturated stage 2 pumps the

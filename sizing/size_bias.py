@@ -21,8 +21,11 @@ NFET_BOTTOM = (0.5, 8.0)
 PFET_TOP = (4.0, 2.0)
 PFET_BOTTOM = (1.0, 8.0)
 
-# common-mode diodes
-VCM_DIODE = (8.0, 1.0)
+# common-mode generator: a stage-1 pair replica over a tail-unit replica
+PAIR = (10.0, 1.0)
+PAIR_CURRENT = 40e-9
+TAIL_UNIT = (0.5, 40.0)
+TAIL_UNIT_CURRENT = 5e-9
 VCM_CURRENT = 10e-9
 
 # outputs in units of 5 nA: (pin, high range, low range)
@@ -62,9 +65,19 @@ def main():
         print(f"  nfet_output_floor = {1e3 * (n_drain + 4 * thermal):.0f} mV")
         print(f"  pfet_output_ceiling = {1e3 * (p_drain + 4 * thermal):.0f} mV below VDDA")
 
-        # two stacked diodes, the table holding no body effect
-        diode = vgs_at(nfet, VCM_DIODE, VCM_CURRENT)
-        print(f"  vcm_without_body_effect = {2 * diode:.3f} V")
+        # VCM at the pair's and the tail unit's current densities, the table holding no body
+        # effect; the tables end at L = 16 um, so the tail unit is read there at its own W/L
+        pair_density = PAIR_CURRENT / PAIR[0]
+        pair_vgs = vgs_at(nfet, (VCM_CURRENT / pair_density, PAIR[1]), VCM_CURRENT)
+        tail_width = TAIL_UNIT[0] * VCM_CURRENT / TAIL_UNIT_CURRENT
+        tail_vgs = vgs_at(nfet, (tail_width * 16 / TAIL_UNIT[1], 16), VCM_CURRENT)
+        print(f"  vcm_pair_width = {VCM_CURRENT / pair_density:.2f} um, tail_replica_width = {tail_width:.2f} um")
+        print(f"  vcm_without_body_effect = {pair_vgs + tail_vgs:.3f} V, tail_level = {tail_vgs:.3f} V")
+
+    # IRES as one long device of the unit's weak-inversion W/L, since the self-cascode's triode
+    # drop does not fit under the detector's gate stack at ss, 0 C, 1.62 V
+    ratio = (PFET_TOP[0] / PFET_TOP[1]) / (PFET_BOTTOM[0] / PFET_BOTTOM[1])
+    print(f"ires_length = {PFET_BOTTOM[1] * (1 + 1 / ratio):.2f} um at W = {PFET_BOTTOM[0]:g} um")
 
     print(f"nfet_master_units = {round(REFERENCE / UNIT)}")
     for pin, high, low in OUTPUTS:
