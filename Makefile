@@ -3,8 +3,11 @@ PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
-.PHONY: all setup tables test signoff wake tail phases headroom clean
+.PHONY: all setup tables test signoff wake tail phases headroom crossings clean
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
+CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
+CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset chain_idle chain_3mv chain_300mv
+JOBS ?= 3
 
 all: tables cosim
 
@@ -45,9 +48,18 @@ tail: setup all
 phases: setup all
 	signoff sim signoff/wake.toml chain_3mv chain_300mv --corner $(CORNERS) --at offset=0,5.2u,10.4u --out build/phases
 
-# operating points of every block at the two extreme corners
+# saturation margin of every current source and cascode at the extreme corners and the crossings,
+# read by device name, so on the schematic
 headroom: setup all
-	signoff sim signoff/wake.toml headroom --corner ss_000C_1v62,ff_070C_1v98 --out build/headroom
+	signoff sim crossings/crossings.toml headroom --corner ss_000C_1v62,ff_070C_1v98,$(CROSSINGS) \
+		--schematic -j $(JOBS) --out build/headroom
+	$(PYTHON) crossings/table.py build/headroom/spec/values.csv
+
+# each block's benches once on nominal devices at the crossings, outside CI
+crossings: setup all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(JOBS) --out build/crossings
+	$(PYTHON) crossings/table.py build/crossings/spec/values.csv --corners $(CROSSINGS)
 
 clean:
 	rm -rf build

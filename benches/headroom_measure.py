@@ -65,6 +65,16 @@ def margins(rows):
     return found, worst
 
 
+def blocks(found):
+    """Smallest margin of each block over both ranges, the block being the first level of the path."""
+    smallest = {}
+    for level in RANGES:
+        for device, margin in found[level].items():
+            block = device.split(".")[0].removeprefix("x")
+            smallest[block] = min(margin, smallest.get(block, math.inf))
+    return smallest
+
+
 def figure_name(device):
     """xamp.x1.xm1 becomes amp_x1_xm1."""
     return device.removeprefix("x").replace(".", "_")
@@ -86,6 +96,8 @@ def main():
         device, margin = worst[level]
         print(f"smallest in {level} range: {device}")
         print(f"min_{level}_mv = {margin * 1e3:.1f}")
+    for block, margin in blocks(found).items():
+        print(f"min_{block}_mv = {margin * 1e3:.1f}")
     print(f"min_mv = {min(margin for _, margin in worst.values()) * 1e3:.1f}")
 
 

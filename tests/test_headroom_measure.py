@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from headroom_measure import MeasureError, margins, read  # noqa: E402
+from headroom_measure import MeasureError, blocks, margins, read  # noqa: E402
 
 THERMAL = 0.025
 
@@ -45,12 +45,23 @@ def test_smallest_in_either_order(tmp_path, order):
     assert worst["low"] == ("xdet.xmse", pytest.approx(0.02))
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_of_each_block(tmp_path, order):
+    rows = [("high", "nfet", "xamp.xmc1t", 0.30, 0.15, THERMAL), ("high", "nfet", "xamp.x1.xm1", 0.50, 0.05, THERMAL),
+            ("high", "pfet", "xbias.xmp4", 0.35, 0.04, THERMAL)][::order]
+    rows += [("low", "nfet", "xamp.xmc1t", 0.40, 0.15, THERMAL), ("low", "nfet", "xamp.x1.xm1", 0.20, 0.05, THERMAL),
+             ("low", "pfet", "xbias.xmp4", 0.45, 0.04, THERMAL)][::order]
+    found, _ = margins(read(write(tmp_path / "saturation.txt", rows)))
+    assert blocks(found) == {"amp": pytest.approx(0.10), "bias": pytest.approx(0.25)}
+
+
 def test_printed_figures(tmp_path):
     rows = both([("nfet", "xamp.x1.xm1", 0.40, 0.05, THERMAL)])
     path = write(tmp_path / "saturation.txt", rows)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "headroom_measure.py"), str(path)],
                             capture_output=True, text=True, check=True)
     assert "high_amp_x1_xm1_mv = 300.0" in result.stdout
+    assert "min_amp_mv = 300.0" in result.stdout
     assert "min_mv = 300.0" in result.stdout
 
 
