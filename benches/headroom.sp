@@ -14,13 +14,11 @@ CDATA data 0 5f
 * thermal voltage of the run, for the weak-inversion floor
 BUT ut 0 v=8.617333e-5*(temper+273.15)
 
-* Devices are read by name, so the bench runs on the schematic only (--schematic). Each line of
-* saturation.txt holds range, type, device, vds, vdsat and kT/q, and headroom_measure.py takes
-* the margin as vds less max(vdsat, 4 kT/q). The floor is there because BSIM4's vdsat falls to
-* 40 to 60 mV in weak inversion, where a drain needs about 4 kT/q to reach its saturated current.
-* Self-cascode and stacked units are read at their top device, since the lower one is in triode
-* by design. Devices whose drain rests at a rail at idle (comparator loads, the second slicer
-* stage, the output current limits, the peak charge limit) are left out.
+* Devices are read by name, which holds on the schematic only (--schematic). headroom_measure.py
+* takes each margin as vds less max(vdsat, 4 kT/q), because BSIM4's vdsat falls to 40 to 60 mV in
+* weak inversion, where a drain needs about 4 kT/q for its saturated current. Self-cascodes and
+* stacked units are read at their top device. Devices whose drain rests at a rail at idle
+* (comparator loads, the second slicer stage, the output and peak charge limits) are left out.
 .control
 let pass = 0
 foreach range high low
