@@ -138,3 +138,35 @@ With only the linear release the held peak needed about 3 ms to come down from 1
 Margin measure that passed a failing die
 ----------------------------------------
 The first det_slicer_offset deck found the trip with vector arithmetic. A die with DATA high at idle read a trip at the ramp start, a margin near 0 that the row's bound of 0 mV accepts, and a die that never tripped read the ramp end, a large margin. The margin is now measured by benches/trip_measure.py, which refuses both cases, so such a sample fails the row, and its tests cover them.
+
+First extraction 1.7 dB low
+---------------------------
+The first drawn amplifier gave 1.7 dB less gain than the schematic at tt. Its metal2 tracks were in alphabetical order, which put OUTN beside O1P (4.3 fF of feedback around stage 2) and INN beside O1P. Each signal track now lies next to its own row with a quiet, low-impedance net between two signals, the stage devices sit over the coupling capacitors, and the plates rise in metal4. The extracted gain is now 0.6 dB below the schematic without wire loads.
+
+Tracks for nets of one point
+----------------------------
+The layout script first gave every net a metal2 track, even the middle node of two gates on one diffusion, and one such track ran beside G2P. Only nets reached at two or more points now get a track.
+
+Layout not repeatable
+---------------------
+Two builds of the same device list gave different GDS, because the order of a Python set chose a finger's orientation. A fixed rule now chooses it, and the GDS carries a fixed time stamp.
+
+First drawing against DRC
+-------------------------
+The first drawing broke implant spacing between islands of one row, licon shape and spacing where the tap ring met the tap rows, li.5 on the unit bridges, and metal1 spacing between via pads of one net. Each row now has one implant rectangle, the ring columns carry no licons, the bridges reach 0.08 um past their licons, and pads of one net closer than the spacing rule are joined.
+
+Stage-1 tail cascode out of saturation at ff
+--------------------------------------------
+The coil centre tap came from two wide nfet diodes, whose voltage falls about 0.13 V from ss, cold to ff, hot while the tail units' drains rise. The stage-1 tail cascode had -37 mV of margin at ff_070C_1v98. VCM now comes from a copy of the stage-1 pair at its own density over a copy of a tail unit, and the cascode has 227 mV or more.
+
+IRES output at ss
+-----------------
+The detector's gate stack puts IRES 1.42 to 1.45 V up at ss_000C_1v62, and the self-cascode's triode drop left 28 mV across its top device. IRES now comes from one long pfet with 75 mV of margin.
+
+Detector sinks in low range at ff
+---------------------------------
+The 50 nA low-range sink pulled ENV to 0.15 V at ff_070C_1v98, which left the ENV and REF sinks 31 mV of margin. The lower gate-level diode is now half as wide, which raises ENV and REF by about 30 mV.
+
+A missing device read as its neighbour
+--------------------------------------
+When a device named in the headroom deck was not in the netlist, ngspice kept the previous vds and vdsat and printed them under the new name. The deck now clears both before each read, so the measure script fails instead.
