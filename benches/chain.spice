@@ -5,7 +5,7 @@
 
 * the word starts on a clock edge, so clock 0 samples just after every chip edge
 * offset moves the word against all four clocks for the phase sweep
-.param offset=0 chip=250u period=62.5u q=20 start={1m+offset}
+.param offset=0 chip=250u period=62.5u q=20 start={1m+offset} reset=20u
 
 * supplies and references
 VDDA vdda 0 {vdd}
@@ -15,14 +15,11 @@ VRANGE range_source 0 {range_level}
 RRANGE range_source range 1k
 CRANGE range 0 50f
 
-* receiver, coil and field
-xrx vdda 0 inp inn vcm iref range data wake_rx
+* coil and field
 xcoil inp inn vcm env coil emf={peak/q}
 xfield env word_field start={start} chip={chip}
-CDATA data 0 5f
 
-* four correlators a quarter clock apart cover every sampling phase
-xcorrelators vddd 0 data wake0 wake1 wake2 wake3 correlators period={period}
+.include $ROOT/benches/chain_rx.spice
 
 .tran 0.2u 6m 0 0.2u
 .control

@@ -8,10 +8,11 @@ IREF vdda iref 20n
 VRANGE range_source 0 {vdd}
 RRANGE range_source range 1k
 CRANGE range 0 50f
-xrx vdda 0 inp inn vcm iref range data wake_rx
+xrx vdda 0 inp inn vcm iref range data slice wake_rx
 xcoil inp inn vcm env coil emf=0
 VENV env 0 0
-CDATA data 0 5f
+CDATA data 0 1p
+CSLICE slice 0 5f
 
 * the average is taken from a transient after settling, since a failed operating point
 * would fall back to a transient one without saying so

@@ -82,28 +82,82 @@ def chip_timing(time, envelope, data, level):
     return max(ups, default=float("nan")), max(tails, default=float("nan")), missed, len(starts)
 
 
+def window(time, start, end):
+    if not start < end:
+        raise MeasureError(f"the window {start:g} to {end:g} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"the window {start:g} to {end:g} s lies outside the run")
+
+
 def rising_edges(time, signal, level, start, end):
     """Upward crossings of level between start and end."""
-    if not start < end:
-        raise MeasureError(f"the edge window {start:g} to {end:g} s is empty")
-    if start < time[0] or end > time[-1]:
-        raise MeasureError(f"the edge window {start:g} to {end:g} s lies outside the run")
+    window(time, start, end)
     return sum(1 for t in crossings(time, signal, level, True) if start <= t <= end)
 
 
-def measure(path, level, idle=None):
+def settled_low(time, signal, level, start, end):
+    """Time from start to the last fall of signal through level before end, 0 if it never rose above it.
+
+    The signal must be below level at end, or it has not settled in the window."""
+    window(time, start, end)
+    if np.interp(end, time, signal) > level:
+        raise MeasureError(f"DATA is above {level:g} V at {end:g} s")
+    inside = (time >= start) & (time <= end)
+    if np.interp(start, time, signal) <= level and not np.any(signal[inside] > level):
+        return 0.0
+    falls = [t for t in crossings(time, signal, level, False) if start <= t <= end]
+    return max(falls) - start
+
+
+def wake_counts(time, waves, level, start=None, end=None):
+    """Rising WAKE edges of each correlator between start and end (the whole run by default)."""
+    start = time[0] if start is None else start
+    end = time[-1] if end is None else end
+    return [sum(1 for t in crossings(time, waves[name], level, True) if start <= t < end) for name in WAKES]
+
+
+def measure(path, level, idle=None, word=True, word_start=None, quiet_from=None, tail=None):
+    """Figures of a chain run.
+
+    word: the run holds a word (v(env)), so wake count and chip timing are measured.
+    word_start: wakes before it are counted apart, as wakes_early (the most on any correlator).
+    quiet_from: time from it until DATA stays below a tenth of the supply, up to the first carrier.
+    tail: (FROM, TO), time from FROM to the last fall of DATA before TO.
+    """
     waves = read(path)
-    absent = [name for name in ("v(env)", "v(data)", *WAKES) if name not in waves]
+    needed = ("v(env)", "v(data)", *WAKES) if word else ("v(data)", *WAKES)
+    absent = [name for name in needed if name not in waves]
     if absent:
         raise MeasureError(f"{path}: no column {', '.join(absent)}")
-    time = waves["time"]
-    counts = [len(crossings(time, waves[name], level, True)) for name in WAKES]
-    t_up, t_tail, missed, bursts = chip_timing(time, waves["v(env)"], waves["v(data)"], level)
-    figures = {"wakes": farthest_from_one(counts), "wakes_min": min(counts), "wakes_max": max(counts),
-               "t_up_us": t_up * 1e6, "t_tail_us": t_tail * 1e6, "missed_bursts": missed, "bursts": bursts}
+    if not word and (word_start is not None or quiet_from is not None):
+        raise MeasureError("word_start and quiet_from need a run with a word")
+    time, data = waves["time"], waves["v(data)"]
+    figures = {}
+    if word:
+        if word_start is not None:
+            window(time, word_start, time[-1])
+            figures["wakes_early"] = max(wake_counts(time, waves, level, end=word_start))
+        counts = wake_counts(time, waves, level, start=word_start)
+        t_up, t_tail, missed, bursts = chip_timing(time, waves["v(env)"], data, level)
+        figures.update({"wakes": farthest_from_one(counts), "wakes_min": min(counts), "wakes_max": max(counts),
+                        "t_up_us": t_up * 1e6, "t_tail_us": t_tail * 1e6, "missed_bursts": missed, "bursts": bursts})
+        if quiet_from is not None:
+            carrier = crossings(time, waves["v(env)"], 0.5, True)[0]
+            figures["data_quiet_us"] = settled_low(time, data, level / 5, quiet_from, carrier) * 1e6
+    else:
+        figures["wakes_max"] = max(wake_counts(time, waves, level))
     if idle is not None:
-        figures["data_edges_idle"] = rising_edges(time, waves["v(data)"], level, *idle)
+        figures["data_edges_idle"] = rising_edges(time, data, level, *idle)
+    if tail is not None:
+        figures["data_tail_us"] = settled_low(time, data, level, *tail) * 1e6
     return figures
+
+
+def times(text, count, option):
+    values = tuple(float(value) for value in text.split(","))
+    if len(values) != count:
+        raise MeasureError(f"{option} takes {count} times, not {text}")
+    return values
 
 
 def main():
@@ -111,18 +165,24 @@ def main():
     parser.add_argument("waveform", nargs="?", help="default: chain.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, help="logic supply; default: $SIGNOFF_VDDD")
     parser.add_argument("--idle", help="FROM,TO in seconds: also count the rising DATA edges in this window")
+    parser.add_argument("--no-word", action="store_true", help="the run has no word: count DATA edges and wakes only")
+    parser.add_argument("--word-start", help="seconds: count the wakes before it apart, as wakes_early")
+    parser.add_argument("--quiet-from", help="seconds: time from it until DATA stays low, up to the first carrier")
+    parser.add_argument("--tail", help="FROM,TO in seconds: time from FROM to the last fall of DATA before TO")
     arguments = parser.parse_args()
     path = arguments.waveform or Path(os.environ.get("SIGNOFF_DIR", "."), "chain.txt")
     supply = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDDD")
     try:
         if supply is None:
             raise MeasureError("no logic supply given (--vdd or SIGNOFF_VDDD)")
-        idle = None
-        if arguments.idle is not None:
-            idle = tuple(float(value) for value in arguments.idle.split(","))
-            if len(idle) != 2:
-                raise MeasureError(f"--idle takes FROM,TO, not {arguments.idle}")
-        figures = measure(path, float(supply) / 2, idle)
+        options = {
+            "idle": arguments.idle and times(arguments.idle, 2, "--idle"),
+            "word": not arguments.no_word,
+            "word_start": arguments.word_start and times(arguments.word_start, 1, "--word-start")[0],
+            "quiet_from": arguments.quiet_from and times(arguments.quiet_from, 1, "--quiet-from")[0],
+            "tail": arguments.tail and times(arguments.tail, 2, "--tail"),
+        }
+        figures = measure(path, float(supply) / 2, **{name: value for name, value in options.items() if value is not None})
     except (MeasureError, ValueError) as error:
         sys.exit(f"chain_measure: {error}")
     for name, value in figures.items():

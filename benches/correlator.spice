@@ -52,8 +52,8 @@ acore [data_d rst_n_d clk_d] [wake_d] core
 
 * four correlators on one DATA, clocked a quarter period apart, so that one of them samples at
 * every phase of the chips; the clock subcircuit is in stimulus.spice
-.subckt correlators VDDD VSS DATA WAKE0 WAKE1 WAKE2 WAKE3 period=62.5u
-VRST RST_SOURCE VSS pwl(0 0 20u 0 20.1u {vddd})
+.subckt correlators VDDD VSS DATA WAKE0 WAKE1 WAKE2 WAKE3 period=62.5u reset=20u
+VRST RST_SOURCE VSS pwl(0 0 {reset} 0 {reset+100n} {vddd})
 RRST RST_SOURCE RST_N 1k
 CRST RST_N VSS 50f
 xclock0 CLK0 VDDD VSS clock delay=0 period={period}

@@ -13,10 +13,11 @@ RRANGE range_source range 1k
 CRANGE range 0 50f
 
 * receiver and coil, the carrier held on from start
-xrx vdda 0 inp inn vcm iref range data wake_rx
+xrx vdda 0 inp inn vcm iref range data slice wake_rx
 xcoil inp inn vcm field coil emf={peak/q}
 VFIELD field 0 pwl(0 0 {start} 0 {start+1u} 1)
-CDATA data 0 5f
+CDATA data 0 1p
+CSLICE slice 0 5f
 
 .tran 0.2u {stop} 0 0.2u
 .control

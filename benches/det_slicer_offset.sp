@@ -31,8 +31,9 @@ xdet vdda 0 outp outn idet ires env ref envelope_detector
 * slow push of ENV by a current ramp, in place of a growing carrier
 IPUSH 0 env pwl(0 0 {ramp_start} 0 {ramp_end} {push})
 
-xslicer vdda 0 env ref islc idlt data slicer
-CDATA data 0 5f
+xslicer vdda 0 env ref islc idlt slice data slicer
+CSLICE slice 0 5f
+CDATA data 0 1p
 
 .tran 2u {stop} 0 2u
 .control

@@ -6,7 +6,7 @@ headroom: operating points of every block, no carrier, both ranges
 VDDA vdda 0 {vdd}
 IREF vdda iref 20n
 VRANGE range 0 {vdd}
-xrx vdda 0 inp inn vcm iref range data wake_rx
+xrx vdda 0 inp inn vcm iref range data slice wake_rx
 xcoil inp inn vcm field coil emf=0
 VFIELD field 0 0
 CDATA data 0 5f

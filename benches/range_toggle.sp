@@ -1,6 +1,6 @@
 range_toggle: RANGE toggled high-low-high while idle and once more just before a 3 mV word, whole chain on transistors
 .param vdd=1.8 vddd=1.8
-.param peak=3m q=20 chip=250u period=62.5u
+.param peak=3m q=20 chip=250u period=62.5u reset=20u
 .include $ROOT/cells/wake_rx.spice
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/correlator.spice
@@ -20,14 +20,11 @@ VRANGE range_source 0 pwl(0 {vdd} {first_low} {vdd} {first_low+1u} 0 {first_high
 RRANGE range_source range 1k
 CRANGE range 0 50f
 
-* receiver, coil and field
-xrx vdda 0 inp inn vcm iref range data wake_rx
+* coil and field
 xcoil inp inn vcm env coil emf={peak/q}
 xfield env word_field start={start} chip={chip}
-CDATA data 0 5f
 
-* four correlators a quarter clock apart
-xcorrelators vddd 0 data wake0 wake1 wake2 wake3 correlators period={period}
+.include $ROOT/benches/chain_rx.spice
 
 .csparam vddd={vddd} first_low={first_low} carrier={carrier}
 

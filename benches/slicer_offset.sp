@@ -30,9 +30,10 @@ VENV env_source 0 pwl(0 {ref_level} 0.5m {ref_level} 2.1m {ref_level+16m} 2.6m {
 RENV env_source env 7meg
 CENV env 0 4p
 
-xslicer vdda_slicer 0 env ref islc idlt data slicer
-* correlator input and wire
-CDATA data 0 5f
+xslicer vdda_slicer 0 env ref islc idlt slice data slicer
+* correlator input and wire, and the pin rating
+CSLICE slice 0 5f
+CDATA data 0 1p
 
 .tran 2u 9.8m 0 5u
 .save v(vdda) v(data) v(env) v(ref) v(xslicer.s1) v(xslicer.s2) v(xslicer.peak) v(xslicer.db) i(VSLICER)

@@ -1,7 +1,9 @@
 * bourn-wake envelope detector
 .subckt envelope_detector VDDA VSS INP INN IDET IRES ENV REF
 
-* coupling capacitors, bottom plates on the gates
+* coupling capacitors, top plates on the gates
+* the kit takes the top plate first, so each metal3 bottom plate and its substrate capacitance sit
+* on a stage-2 output, away from the high-impedance gate
 XCP GP INP sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 mf=1 $ 0.5 pF, ten times the gate load
 XCN GN INN sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 mf=1
 
@@ -19,10 +21,18 @@ XMB1 VM VM VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58
 XMRP GP IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 27 us with the coupling capacitor
 XMRN GN IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica gate resistor
-* The replica gates take VB through a resistor like those of the followers. They then see the same
-* leakage drop and none of the carrier current that the coupling resistors return into VB.
-XMRG GR IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica gate
+* GR takes VB through resistors like those of the followers, so it sees the same leakage drop and
+* none of the carrier current that the coupling resistors return into VB. It drives two followers,
+* so it has the capacitors and resistors of GP and GN together.
+XMRG1 GR IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRG2 GR IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The stage-2 outputs sit one load-diode VSG below VDDA, so a supply step reaches GP and GN through
+* their couplings. GR takes the same step straight from VDDA. The outputs lag VDDA by about 0.5 us,
+* which ENV and REF cannot follow downward at the 1.25 mV/us slew of their sinks.
+XCG1 GR VDDA sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 mf=1 $ as XCP, bottom plate on VDDA
+XCG2 GR VDDA sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 mf=1
 
 * max followers
 XMFP VDDA GP ENV VSS sky130_fd_pr__nfet_01v8 L=4 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 14 um2 for 0.9 mV sigma of ENV - REF
@@ -48,9 +58,11 @@ XCE ENV VSS sky130_fd_pr__cap_mim_m3_1 w=44.8 l=44.8 mf=1 $ 4 pF, 20 us at 5 nA
 XCR REF VSS sky130_fd_pr__cap_mim_m3_1 w=44.8 l=44.8 mf=1
 
 * estimated wire loads, removed once drawn
-CWGP GP VSS 6f
-CWGN GN VSS 6f
-CWGR GR VSS 2f
+CWIP INP VSS 3f $ bottom plate of XCP to substrate
+CWIN INN VSS 3f
+CWGP GP VSS 3f
+CWGN GN VSS 3f
+CWGR GR VSS 6f
 CWVB VB VSS 3f
 CWIR IRES VSS 3f
 CWVM VM VSS 1f

@@ -1,5 +1,5 @@
 * bourn-wake slicer
-.subckt slicer VDDA VSS ENV REF ISLC IDLT DATA
+.subckt slicer VDDA VSS ENV REF ISLC IDLT SLICE DATA
 
 * reference masters
 XMPM ISLC ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four 5 nA units, long for matching
@@ -51,8 +51,8 @@ XM6 O2 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 
 * current-limited output
 XMO1 OP ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA pull-up limit
-XMO2 DATA O2 OP VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch, the 5 nA limits set the edges
-XMO3 DATA O2 ON VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMO2 SLICE O2 OP VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch, the 5 nA limits set the edges
+XMO3 SLICE O2 ON VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMO4 ON NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA pull-down limit
 
 * gate of the averaging resistors
@@ -92,7 +92,7 @@ XMDP PEAK PEAK VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XCH PEAK VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, charged at 2.5 mV/us
 
 * tail cut
-* DATA is held low while ENV lies more than about 15 mV below PEAK, from four units against three
+* SLICE is held low while ENV lies more than about 15 mV below PEAK, from four units against three
 XMBT SB ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 20 nA, fast enough to cut a 300 mV tail
 XMBA1 DB ENV SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated units, the ratio sets the step
 XMBA2 DB ENV SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -103,7 +103,35 @@ XMBB3 PB PEAK SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 XMBB4 PB PEAK SB SB sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBC PB PB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, as in the peak comparator
 XMBD DB PB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DB rises once ENV falls the step below PEAK
-XMK DATA DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 5 nA pull-up of the output
+XMK SLICE DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 5 nA pull-up of the output
+
+* bias-good timer
+* Without IREF every current limit of the output is off, and READY sits low on its diode stack, so
+* XMHP drives HOLD high, SLICE is pulled low and AVG is tied to REF. Once the bias is up, a quarter
+* of an ISLC unit charges READY, and HOLD falls when READY comes within about 0.5 V of VDDA. That is
+* after the detector gates, pumped by the supply ramp while their resistors had no bias, have come
+* back to VB, which takes up to 1.1 ms.
+XMRT1 READY ISLC RT1 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units in series, 1.25 nA
+XMRT2 RT1 ISLC RT2 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRT3 RT2 ISLC RT3 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRT4 RT3 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT READY VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF, 1.2 to 1.9 ms to the trip over the corners
+XMRD1 READY READY RD1 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four diodes: READY stays under 0.6 V on leakage alone, and reaches VDDA on 1.25 nA
+XMRD2 RD1 RD1 RD2 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRD3 RD2 RD2 RD3 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRD4 RD3 RD3 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHP HOLD READY VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short and wide, so it passes 5 nA until READY is about 0.5 V from VDDA
+XMHN HOLD NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA, the most the timer draws while READY passes the trip
+XMHD SLICE HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far stronger than the 5 nA pull-up
+XMHA AVG HOLD REF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, for little charge and leakage on AVG
+
+* pin buffer
+* SLICE moves at the 5 nA limits, so the first inverter is long for little through-current and a
+* light load on SLICE. The second drives the pin's 1 pF in about 30 ns at ss, 0 C, 1.62 V.
+XMU1P SLICE_B SLICE VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU1N SLICE_B SLICE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU2P DATA SLICE_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2N DATA SLICE_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads, removed once drawn
 CW1 S1 VSS 3f
@@ -128,4 +156,14 @@ CW19 Q VSS 2f
 CW20 VG VSS 3f
 CW21 AVG VSS 5f
 CW22 REF VSS 31f $ bottom plate of the 5 pF capacitor to substrate
+CW23 READY VSS 2f
+CW24 RD1 VSS 1f
+CW25 RD2 VSS 1f
+CW29 RD3 VSS 1f
+CW30 RT1 VSS 1f
+CW31 RT2 VSS 1f
+CW32 RT3 VSS 1f
+CW26 HOLD VSS 3f
+CW27 SLICE VSS 3f
+CW28 SLICE_B VSS 2f
 .ends slicer

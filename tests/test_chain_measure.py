@@ -133,3 +133,108 @@ def test_command_idle_option(tmp_path):
     bad = subprocess.run([sys.executable, str(ROOT / "benches" / "chain_measure.py"), str(path), "--vdd", "1.8",
                           "--idle", "0.2e-3"], capture_output=True, text=True)
     assert bad.returncode != 0
+
+
+def write_waves(path, time, waves):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *waves]) + "\n")
+        for index, t in enumerate(time):
+            handle.write(" ".join([f"{t:.9e}", *(f"{wave[index]:.6e}" for wave in waves.values())]) + "\n")
+    return path
+
+
+def idle_run(tmp_path, data_edges, wake_times):
+    time = np.arange(0, 3e-3, STEP)
+    waves = {"v(data)": pulse_train(time, data_edges)}
+    for index, times in enumerate(wake_times):
+        waves[f"v(wake{index})"] = pulse_train(time, [(t, t + 62.5e-6) for t in times])
+    return write_waves(tmp_path / "chain.txt", time, waves)
+
+
+def test_no_word_counts_edges_and_wakes(tmp_path):
+    path = idle_run(tmp_path, [(1.2e-3, 1.25e-3), (2.2e-3, 2.3e-3)], [[], [], [2.5e-3], []])
+    figures = measure(path, VDD / 2, idle=(1e-3, 2e-3), word=False)
+    assert figures == {"wakes_max": 1, "data_edges_idle": 1}
+    assert measure(path, VDD / 2, idle=(1e-3, 2.9e-3), word=False)["data_edges_idle"] == 2
+
+
+def test_no_word_needs_data(tmp_path):
+    time = np.arange(0, 1e-3, STEP)
+    path = write_waves(tmp_path / "chain.txt", time, {f"v(wake{index})": np.zeros_like(time) for index in range(4)})
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2, idle=(0.1e-3, 0.9e-3), word=False)
+
+
+def test_no_word_refuses_word_options(tmp_path):
+    path = idle_run(tmp_path, [], [[]] * 4)
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2, word=False, word_start=1e-3)
+
+
+@pytest.mark.parametrize("wake_times, early, wakes", [
+    ([[0.2e-3, 2e-3]] * 4, 1, 1),
+    ([[0.2e-3], [2e-3], [2e-3], [2e-3]], 1, 0),
+    ([[2e-3], [2e-3], [2e-3], [0.3e-3, 0.4e-3, 2e-3]], 2, 1),
+    ([[2e-3]] * 4, 0, 1),
+])
+def test_wakes_before_and_after_the_word(tmp_path, wake_times, early, wakes):
+    # the word starts at 0.4 ms; a false pulse before it and a missed word read 1 wake in a lone count
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6] * 2, [100e-6] * 2, wake_times)
+    figures = measure(path, VDD / 2, word_start=0.45e-3)
+    assert (figures["wakes_early"], figures["wakes"]) == (early, wakes)
+
+
+def quiet_run(tmp_path, level, until):
+    time = np.arange(0, 3e-3, STEP)
+    envelope = pulse_train(time, BURSTS) / VDD
+    data = pulse_train(time, [(start + 40e-6, end + 100e-6) for start, end in BURSTS])
+    data = np.where(time < until, level, data)
+    waves = {"v(env)": envelope, "v(data)": data}
+    waves.update({f"v(wake{index})": pulse_train(time, [(2e-3, 2.0625e-3)]) for index in range(4)})
+    return write_waves(tmp_path / "chain.txt", time, waves)
+
+
+@pytest.mark.parametrize("level, until, quiet", [(1.8, 0.3e-3, 300), (0.52, 0.2e-3, 200), (0.1, 0.2e-3, 0), (0, 0, 0)])
+def test_quiet_time(tmp_path, level, until, quiet):
+    # a DATA pin floating at 0.52 V is not quiet, though it lies below half the supply
+    figures = measure(quiet_run(tmp_path, level, until), VDD / 2, quiet_from=0)
+    assert figures["data_quiet_us"] == pytest.approx(quiet, abs=2)
+
+
+def test_quiet_time_from_a_later_start(tmp_path):
+    figures = measure(quiet_run(tmp_path, 1.8, 0.3e-3), VDD / 2, quiet_from=0.1e-3)
+    assert figures["data_quiet_us"] == pytest.approx(200, abs=2)
+
+
+def test_not_quiet_at_the_word(tmp_path):
+    with pytest.raises(MeasureError):
+        measure(quiet_run(tmp_path, 1.8, 0.6e-3), VDD / 2, quiet_from=0)
+
+
+def test_data_tail(tmp_path):
+    # DATA falls 100 us after the first burst ends at 1 ms
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 30e-6], [[2e-3]] * 4)
+    assert measure(path, VDD / 2, tail=(1.0e-3, 1.5e-3))["data_tail_us"] == pytest.approx(100, abs=1)
+    assert measure(path, VDD / 2, tail=(1.75e-3, 2.5e-3))["data_tail_us"] == pytest.approx(30, abs=1)
+    assert measure(path, VDD / 2, tail=(1.2e-3, 1.5e-3))["data_tail_us"] == 0
+
+
+@pytest.mark.parametrize("tail", [(1.0e-3, 1.05e-3), (1.5e-3, 1.0e-3), (2.5e-3, 4e-3)])
+def test_data_tail_unsettled_or_bad_window(tmp_path, tail):
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 30e-6], [[2e-3]] * 4)
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2, tail=tail)
+
+
+def test_command_new_options(tmp_path):
+    script = str(ROOT / "benches" / "chain_measure.py")
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 30e-6], [[0.1e-3, 2e-3]] * 4)
+    done = subprocess.run([sys.executable, script, str(path), "--vdd", "1.8", "--word-start", "0.45e-3",
+                           "--quiet-from", "0", "--tail", "1e-3,1.5e-3"], capture_output=True, text=True)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if line)
+    assert (figures["wakes_early"], figures["wakes"], figures["data_quiet_us"]) == ("1", "1", "0")
+    assert float(figures["data_tail_us"]) == pytest.approx(100, abs=1)
+    for option in (["--tail", "1e-3"], ["--word-start", "x"], ["--no-word", "--word-start", "1e-3"]):
+        bad = subprocess.run([sys.executable, script, str(path), "--vdd", "1.8", *option], capture_output=True, text=True)
+        assert bad.returncode != 0

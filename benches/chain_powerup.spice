@@ -1,0 +1,33 @@
+* chain from power-up: VDDA, VDDD and RANGE ramp from 0 V with a 100 us edge, IREF rises with the same
+* edge after a delay, and the 3 mV word follows in high range
+.include $ROOT/cells/wake_rx.spice
+.include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/correlator.spice
+
+* the correlators leave reset once the supplies are up, and the word starts at 3 ms on a clock edge
+* the post script in signoff/wake.toml takes the same word start
+.param peak=3m q=20 chip=250u period=62.5u ramp=100u reset={ramp+20u} start=3m stop={start+5m}
+
+* supplies and references
+VDDA vdda 0 pwl(0 0 {ramp} {vdd})
+VDDD vddd 0 pwl(0 0 {ramp} {vddd})
+IREF vdda iref pwl(0 0 {iref_delay} 0 {iref_delay+ramp} 20n)
+VRANGE range_source 0 pwl(0 0 {ramp} {vdd})
+RRANGE range_source range 1k
+CRANGE range 0 50f
+
+* coil and field
+xcoil inp inn vcm env coil emf={peak/q}
+xfield env word_field start={start} chip={chip}
+
+.include $ROOT/benches/chain_rx.spice
+
+.tran 0.2u {stop} 0 0.2u
+.control
+save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3) v(xrx.env) v(xrx.ref) v(xrx.xslicer.avg) v(xrx.xslicer.hold) v(xrx.xslicer.ready) v(slice) v(xrx.xdet.gp) v(xrx.xdet.gr)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)
+wrdata inner.txt v(xrx.env) v(xrx.ref) v(xrx.xslicer.avg) v(xrx.xslicer.hold) v(xrx.xslicer.ready) v(slice) v(xrx.xdet.gp) v(xrx.xdet.gr)
+.endc
