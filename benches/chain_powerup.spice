@@ -24,10 +24,9 @@ xfield env word_field start={start} chip={chip}
 
 .tran 0.2u {stop} 0 0.2u
 .control
-save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3) v(xrx.env) v(xrx.ref) v(xrx.xslicer.avg) v(xrx.xslicer.hold) v(xrx.xslicer.ready) v(slice) v(xrx.xdet.gp) v(xrx.xdet.gr)
+save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)
-wrdata inner.txt v(xrx.env) v(xrx.ref) v(xrx.xslicer.avg) v(xrx.xslicer.hold) v(xrx.xslicer.ready) v(slice) v(xrx.xdet.gp) v(xrx.xdet.gr)
 .endc

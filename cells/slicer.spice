@@ -108,19 +108,19 @@ XMK SLICE DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * bias-good timer
 * Without IREF every current limit of the output is off, and READY sits low on its diode stack, so
 * XMHP drives HOLD high, SLICE is pulled low and AVG is tied to REF. Once the bias is up, a quarter
-* of an ISLC unit charges READY, and HOLD falls when READY comes within about 0.5 V of VDDA. That is
-* after the detector gates, pumped by the supply ramp while their resistors had no bias, have come
-* back to VB, which takes up to 1.1 ms.
+* of an ISLC unit charges READY, and HOLD falls when READY comes within 0.6 to 0.8 V of VDDA, 0.9 to
+* 1.1 ms later. By then the detector gates, pumped by the supply ramp while their resistors had no
+* bias, are back at VB.
 XMRT1 READY ISLC RT1 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units in series, 1.25 nA
 XMRT2 RT1 ISLC RT2 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRT3 RT2 ISLC RT3 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRT4 RT3 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT READY VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF, 1.2 to 1.9 ms to the trip over the corners
-XMRD1 READY READY RD1 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four diodes: READY stays under 0.6 V on leakage alone, and reaches VDDA on 1.25 nA
+XCT READY VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ 1.5 pF, for the hold time above
+XMRD1 READY READY RD1 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four diodes: READY stays under 0.6 V on leakage alone, and comes within 0.1 V of VDDA on 1.25 nA
 XMRD2 RD1 RD1 RD2 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRD3 RD2 RD2 RD3 VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRD4 RD3 RD3 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHP HOLD READY VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short and wide, so it passes 5 nA until READY is about 0.5 V from VDDA
+XMHP HOLD READY VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short and wide, so it passes 5 nA until READY is 0.6 to 0.8 V from VDDA
 XMHN HOLD NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA, the most the timer draws while READY passes the trip
 XMHD SLICE HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far stronger than the 5 nA pull-up
 XMHA AVG HOLD REF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, for little charge and leakage on AVG
