@@ -23,9 +23,10 @@ xbias vdda 0 iref range vcm iamp idet ires islc idlt bias
 VREF ref_source 0 {ref_level}
 RREF ref_source ref 7meg
 CREF ref 0 4p
-* ramp 16 mV in 1.6 ms, back to REF, then a 10 mV step for the delay once the average has settled
-* and PEAK has fallen back
-VENV env_source 0 pwl(0 {ref_level} 0.5m {ref_level} 2.1m {ref_level+16m} 2.6m {ref_level+16m} 2.61m {ref_level}
+* ramp from 24 mV below REF to 24 mV above it in 3 ms, back to REF, then a 10 mV step for the delay
+* once the average has settled and PEAK has fallen back
+* The ramp starts below REF so that a die whose offset is beneath -delta still starts low and trips.
+VENV env_source 0 pwl(0 {ref_level-24m} 0.5m {ref_level-24m} 3.5m {ref_level+24m} 4m {ref_level+24m} 4.01m {ref_level}
 + 9m {ref_level} 9.001m {ref_level+10m} 9.4m {ref_level+10m} 9.401m {ref_level})
 RENV env_source env 7meg
 CENV env 0 4p
@@ -36,17 +37,18 @@ CSLICE slice 0 5f
 CDATA data 0 1p
 
 .tran 2u 9.8m 0 5u
-.save v(vdda) v(data) v(env) v(ref) v(xslicer.s1) v(xslicer.s2) v(xslicer.peak) v(xslicer.db) i(VSLICER)
+.save v(vdda) v(data) v(env) v(ref) v(xslicer.avg) v(xslicer.s1) v(xslicer.s2) v(xslicer.peak) v(xslicer.db) i(VSLICER)
 
 .control
 run
-let delta_nominal = 4.0
 let half = v(vdda)[0] / 2
 
-* trip on the ramp
+* trip on the ramp, against the average, which trip_measure.py reads from trip.txt
+set wr_singlescale
+set wr_vecnames
+wrdata trip.txt v(env) v(ref) v(data) v(xslicer.avg)
 meas tran trip_time when v(data)=$&half rise=1
 meas tran env_trip find v(env) at=$&trip_time
-meas tran ref_trip find v(ref) at=$&trip_time
 let step_voltage = v(xslicer.s1) - v(xslicer.s2)
 meas tran step_trip find step_voltage at=$&trip_time
 
@@ -63,13 +65,12 @@ meas tran step_end when envelope=5m fall=1 td=9.3m
 meas tran step_fall when v(data)=$&half fall=1 td=9.3m
 meas tran idle_current avg i(VSLICER) from=0.1m to=0.5m
 
-let offset_mv = (env_trip - ref_trip) * 1000 - delta_nominal
 let delta_mv = step_trip * 1000
 let trip_delay_us = (step_rise - step_start) * 1e6
 let release_delay_us = (step_fall - step_end) * 1e6
 let slicer_current_na = -idle_current * 1e9
 let peak_env_mv = (peak_trip - env_trip) * 1000
 let cut_trip_v = cut_trip
-print offset_mv delta_mv trip_delay_us release_delay_us slicer_current_na peak_env_mv cut_trip_v
+print delta_mv trip_delay_us release_delay_us slicer_current_na peak_env_mv cut_trip_v
 .endc
 .end

@@ -76,3 +76,28 @@ def test_command(tmp_path):
     bad = subprocess.run([sys.executable, script, str(garbled), "--vdd", "1.8", "--windows", "0.5e-3,1e-3,3e-3"],
                          capture_output=True, text=True)
     assert bad.returncode != 0
+
+
+@pytest.mark.parametrize("trip_mv, offset_mv", [(6.0, 2.0), (-3.0, -7.0)])
+def test_offset_from_nominal(tmp_path, trip_mv, offset_mv):
+    figures = measure(write(tmp_path / "trip.txt", -10.0, trip_mv), VDD / 2, *WINDOWS, nominal_mv=4.0)
+    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.05)
+
+
+def test_no_offset_without_nominal(tmp_path):
+    assert "offset_mv" not in measure(write(tmp_path / "trip.txt", 0.5, 4.0), VDD / 2, *WINDOWS)
+
+
+def test_other_reference(tmp_path):
+    path = write(tmp_path / "trip.txt", 0.5, 4.0)
+    lines = path.read_text().splitlines()
+    shifted = [lines[0] + " v(avg)"] + [f"{line} {float(line.split()[2]) - 2e-3:.9e}" for line in lines[1:]]
+    path.write_text("\n".join(shifted) + "\n")
+    figures = measure(path, VDD / 2, *WINDOWS, nominal_mv=4.0, reference="v(avg)")
+    assert figures["trip_mv"] == pytest.approx(6.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_missing_reference(tmp_path):
+    with pytest.raises(MeasureError, match="v\\(avg\\)"):
+        measure(write(tmp_path / "trip.txt", 0.5, 4.0), VDD / 2, *WINDOWS, reference="v(avg)")
