@@ -6,7 +6,7 @@ CORNER ?= tt_027C_1v80
 .PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
-CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset chain_idle chain_3mv chain_300mv
+CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset slicer_delay chain_idle chain_3mv chain_300mv
 JOBS ?= 3
 
 all: tables cosim layout
