@@ -33,10 +33,10 @@ foreach range high low
   + xamp.xmm0_04a xamp.xmc1 xamp.xmt0_01a xamp.xmt0_02a xamp.xmt0_03a xamp.xmt0_04a xamp.xmc1t
   + xamp.xmt1a_01a xamp.xmt1a_02a xamp.xmt1a_03a xamp.xmt1a_04a xamp.xmt1a_05a xamp.xmt1b_01a
   + xamp.xmt1b_02a xamp.xmt1b_03a xamp.xmt1b_04a xamp.xmt1b_05a xamp.xmt1b_06a xamp.xmt1b_07a
-  + xamp.xmt1b_08a xamp.xmt1b_09a xamp.xmt1b_10a xamp.xmt1b_11a xamp.xmc1d xamp.xmc2t xamp.xmt2a_01a
+  + xamp.xmt1b_08a xamp.xmt1b_09a xamp.xmt1b_10a xamp.xmt1b_11a xamp.xmc1d xamp.xmt2a_01a
   + xamp.xmt2a_02a xamp.xmt2a_03a xamp.xmt2a_04a xamp.xmt2b_01a xamp.xmt2b_02a xamp.xmt2b_03a
   + xamp.xmt2b_04a xamp.xmt2b_05a xamp.xmt2b_06a xamp.xmt2b_07a xamp.xmt2b_08a xamp.xmt2b_09a
-  + xamp.xmt2b_10a xamp.xmc2d xamp.xmk0a xamp.x1.xm1 xamp.x1.xm2 xamp.x2.xm1 xamp.x2.xm2 xdet.xmse
+  + xamp.xmt2b_10a xamp.xmf2d xamp.xmk0a xamp.x1.xm1 xamp.x1.xm2 xamp.x2.xm1 xamp.x2.xm2 xdet.xmse
   + xdet.xmsr xslicer.xmnq xslicer.xmrl
     unlet vds vdsat
     let vds = @m.xrx.{$device}.msky130_fd_pr__nfet_01v8[vds]

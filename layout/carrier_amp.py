@@ -24,12 +24,15 @@ LAYERS = {
 }
 PORTS = ("VDDA", "VSS", "INP", "INN", "RANGE", "IAMP", "OUTP", "OUTN")
 SIGNALS = ("OUTN", "G2P", "OUTP", "G2N", "O1P", "O1N", "INP", "INN")
-PROBES = ("O1P", "O1N", "G2P", "G2N", "VB2", "T1", "T1A", "B1PA", "T2", "T2A", "B2PA")
+PROBES = ("O1P", "O1N", "G2P", "G2N", "VB2", "T1", "T1A", "B1PA", "T2", "B2PA")
 
 # drawn sizes, um
 GRID = 0.005
 CUT = 0.17
 SD = 0.29                  # source or drain stripe between two gates
+GATE_PAD = CUT + 2 * 0.05   # poly under a gate contact
+# beside a short gate the stripe widens, so that its drop clears the via pad of the gate's drop
+SHORT_GATE_PITCH = 0.72
 STRIP_END = 0.3            # diffusion past the band at a unit's contacts
 TAP = 0.41
 TAP_GAP = 0.4              # diffusion to a tap of the other implant
@@ -48,7 +51,7 @@ DUMMY_GAP = 1.05           # diffusion gap that holds a band contact and the dum
 PMOS_ROW = ["D0", "LR", "KR", "I2", "S2P", "W2P", "D2P", "S2N", "W2N", "D2N", "S1P", "W1P", "D1P", "S1N", "W1N", "D1N",
             "X2.M5", "X2.M6", "C2P", "X2.M3", "X2.M4", "C2N", "C1P", "X1.M3", "X1.M4", "C1N", "X1.M5", "X1.M6"]
 NMOS_ROW = ["C0", "C1", "C1T", "C1D", "S1T", "W1T", "V3", "V4", "RP1", "RP2", "RP3", "X2.M1", "X2.M2", "X1.M1", "X1.M2",
-            "RN1", "RN2", "RN3", "C2T", "C2D", "S2T", "W2T", "RR", "I1"]
+            "RN1", "RN2", "RN3", "F2D", "S2T", "W2T", "RR", "I1"]
 SHIELDS = ("VSS", "VDDA", "RANGE", "RANGE_B", "T2", "T1", "VB2", "VBP", "IAMP")
 ROWS_ABOVE = ("CPM", "CNU")
 PAIRS = ("X1.M1", "X2.M1")
@@ -171,6 +174,11 @@ class Layout:
         groups.append(current)
         return groups
 
+    @staticmethod
+    def stripe(*lengths):
+        """Width of a source or drain stripe between gates of the given lengths (None at an island end)."""
+        return max([SD] + [snap(SHORT_GATE_PITCH - length) for length in lengths if length])
+
     def misc_row(self, channel, frame, x, names, kind, gaps=None):
         implant = "nsdm" if kind == "n" else "psdm"
         first, tallest = x, 0.0
@@ -179,12 +187,14 @@ class Layout:
             width = group[0][1]
             columns = [group[0][2]] + [finger[3] for finger in group]
             start = x
+            lengths = [None] + [finger[0].l for finger in group] + [None]
             for index, net in enumerate(columns):
-                column_x = x + SD / 2
+                stripe = self.stripe(lengths[index], lengths[index + 1])
+                column_x = x + stripe / 2
                 if net in self.connected:
                     pad = self.sd_contacts(frame, column_x, DIFF_EDGE, DIFF_EDGE + width, True)
                     self.drop(channel, frame, column_x, pad, net)
-                x += SD
+                x += stripe
                 if index < len(group):
                     device = group[index][0]
                     self.placed.setdefault(device.name, x)
@@ -192,6 +202,8 @@ class Layout:
                     gate_x = x + length / 2
                     frame.box("poly", x, DIFF_EDGE - 0.5, x + length, DIFF_EDGE + width + 0.15)
                     contact_y = DIFF_EDGE - 0.25 - CUT / 2
+                    if length < GATE_PAD:
+                        frame.box("poly", gate_x - GATE_PAD / 2, DIFF_EDGE - 0.5, gate_x + GATE_PAD / 2, contact_y + CUT / 2 + 0.08)
                     self.poly_contact(frame, gate_x, contact_y)
                     self.drop(channel, frame, gate_x, contact_y, device.gate)
                     x += length

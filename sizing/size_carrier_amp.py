@@ -22,7 +22,6 @@ AVT_PMOS = 5.86e-3
 MIM_DENSITY = 2.0e-15
 COUPLING = 1e-12
 REPLICA_CURRENT = 2.5e-9
-REPLICA_RATIO = 16
 
 # measured by amp_ac, not in the tables: coupling dividers, detector load and the two output poles
 LOSSES_DB = 2.0
@@ -100,12 +99,15 @@ def main():
               f"diode W {DIODE[0]:g} L {DIODE[1]:g}, gm/ID {gm_id(pmos, DIODE[1], DIODE[0], diode):.1f}, "
               f"output resistance {1e-6 / (gm_id(pmos, DIODE[1], DIODE[0], diode) * diode):.1f} MOhm")
 
-    # a switched bleed unit's drain sits under the bleed cascode in high range and under its dump cascode in low range
-    print("range steering, switched bleed drain shift")
+    # a switched bleed unit's drain sits under the bleed cascode in high range and under its dump cascode in low range;
+    # the cascodes are shorter than any swept length, so their slope is read at the shortest
+    cascode_length = max(amp.PMOS_CASCODE[1], float(pmos.lengths[0]))
+    print(f"range steering, switched bleed drain shift (cascode slope read at L = {cascode_length:g})")
     for number, plan in amp.STAGES.items():
         main = plan["bleed_high"] * amp.BLEED_UNIT * 1e-9
         dump = (plan["bleed_high"] - plan["bleed_low"]) * amp.BLEED_UNIT * 1e-9
-        shift = math.log(main / dump) / gm_id(pmos, amp.PMOS_CASCODE[1], amp.PMOS_CASCODE[0], dump)
+        width = amp.PMOS_CASCODE[0] * cascode_length / amp.PMOS_CASCODE[1]
+        shift = math.log(main / dump) / gm_id(pmos, cascode_length, width, dump)
         print(f"  stage {number}: cascode {main * 1e9:g} nA, dump cascode {dump * 1e9:g} nA, {1e3 * shift:.1f} mV")
 
     print("gain")
@@ -116,12 +118,13 @@ def main():
 
     print("interstage coupling")
     side_um = math.sqrt(COUPLING / MIM_DENSITY)
-    resistance = amp.RESISTOR_STACK * UT / (REPLICA_CURRENT / REPLICA_RATIO)
+    resistance = amp.RESISTOR_STACK * UT / (REPLICA_CURRENT / amp.RESISTOR_REPLICAS)
     stage1 = amp.STAGES[1]
     diode = (stage1["tail_high"] * amp.TAIL_UNIT / 2 - stage1["bleed_high"] * amp.BLEED_UNIT) * 1e-9
     output = 1 / (gm_id(pmos, DIODE[1], DIODE[0], diode) * diode)
     print(f"  MIM {side_um:.1f} um square for {COUPLING * 1e12:g} pF, drawn {amp.COUPLING_SIDE} um")
-    print(f"  resistor {amp.RESISTOR_STACK} x {amp.RESISTOR[0]:g}/{amp.RESISTOR[1]:g}, about {resistance / 1e6:.0f} MOhm, "
+    print(f"  resistor {amp.RESISTOR_STACK} x {amp.RESISTOR[0]:g}/{amp.RESISTOR[1]:g} under a replica of {amp.RESISTOR_REPLICAS}, "
+          f"about {resistance / 1e6:.0f} MOhm, "
           f"{resistance / output:.0f} times the stage-1 output, corner {1 / (2 * math.pi * resistance * COUPLING):.0f} Hz")
 
     print("supply current, high range")

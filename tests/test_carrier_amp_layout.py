@@ -1,3 +1,4 @@
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -77,3 +78,41 @@ def test_bleed_sides_are_mirror_images():
     for net in ("B1PB", "B1NB", "PM"):
         assert sum(column for _, column in cells[net]) / counts[net] == pytest.approx((columns - 1) / 2, abs=1.0 / counts[net] + 1e-9)
     assert sum(column for _, column in cells["PM"]) / counts["PM"] == pytest.approx((columns - 1) / 2)
+
+
+def test_stripes_widen_only_beside_short_gates():
+    assert Layout.stripe(None, 0.5) == pytest.approx(0.29)
+    assert Layout.stripe(0.5, 1) == pytest.approx(0.29)
+    assert Layout.stripe(0.25, 0.5) == pytest.approx(0.47)
+    assert Layout.stripe(0.5, 0.25) == pytest.approx(0.47)
+    assert Layout.stripe(None, 0.25) == pytest.approx(0.47)
+
+
+def test_replicas_copy_the_devices_they_stand_for():
+    devices = {device.name: device for device in amp.flat() if isinstance(device, amp.Mos)}
+    shape = lambda device: (device.model, device.w, device.l)
+    assert shape(devices["KR"]) == shape(devices["X1.M5"]) == shape(devices["X2.M6"])
+    assert shape(devices["LR"]) == shape(devices["X1.M3"])
+    assert shape(devices["RR"]) == shape(devices["RP1"]) == shape(devices["RN3"])
+    cascodes = [devices[name] for name in ("C1P", "C1N", "C2P", "C2N", "D1P", "D1N", "D2P", "D2N")]
+    assert {shape(device) for device in cascodes} == {shape(cascodes[0])}
+    assert devices["D0"].l == cascodes[0].l
+
+
+def test_stage2_dump_follower_runs_at_the_pair_density():
+    devices = {device.name: device for device in amp.flat() if isinstance(device, amp.Mos)}
+    plan = amp.STAGES[2]
+    pair_density = plan["tail_high"] * amp.TAIL_UNIT / 2 / devices["X2.M1"].w
+    dump_density = (plan["tail_high"] - plan["tail_low"]) * amp.TAIL_UNIT / devices["F2D"].w
+    assert dump_density == pytest.approx(pair_density, rel=1e-3)
+    assert (devices["F2D"].gate, devices["F2D"].source) == ("VB2", "T2D")
+    assert devices["F2D"].l == devices["X2.M1"].l
+
+
+def test_headroom_bench_reads_only_devices_that_exist():
+    spice_name = lambda name: name.lower().replace(".m", ".xm") if "." in name else "xm" + name.lower()
+    names = {spice_name(device.name) for device in amp.flat() if isinstance(device, amp.Mos)}
+    assert {"xmc1p", "xmt2b_10a", "x2.xm1"} <= names
+    read = set(re.findall(r"xamp\.(x\w+(?:\.x\w+)?)", (ROOT / "benches/headroom.sp").read_text()))
+    assert "xmk0a" in read and "x1.xm2" in read
+    assert read <= names
