@@ -4,35 +4,38 @@ bourn-wake is an always-on 125 kHz wake-up receiver for wearable and implant SoC
 A centre-tapped pickup coil outside the core receives an on-off-keyed field.
 A two-stage current-bleeding amplifier, an envelope detector and a continuous-time slicer turn the field into DATA, and a correlator pulses WAKE once for each 16-chip wake word at 4 kb/s.
 The RANGE pin selects high gain for weak fields (3 mV peak at the coil) and low gain for strong near fields (up to 300 mV), where the coil's ringing tail would otherwise add false chips.
-The analog supply current in high range is 0.42 uA at tt_027C_1v80 (chain_idle, schematic), against a limit of 0.6 uA.
+The analog supply current in high range is 0.423 uA at tt_027C_1v80 (chain_idle, extracted amplifier), against a limit of 0.6 uA.
 
 ```
    coil (off chip, Q 20, 225 pF)
   INP ----+---- VCM ----+---- INN
           |             |
           v             v
-  carrier_amp: stage 1 -> 1 pF + MOS resistor -> stage 2 --> envelope_detector --> slicer --> DATA --> correlator --> WAKE
+  carrier_amp: stage 1 -> 1 pF + MOS resistor -> stage 2 --> envelope_detector --> slicer --> SLICE --> correlator --> WAKE
           ^                                       ^           (MIM + MOS resistor,  (VTH from REF,   (16 kHz CLK,
           |                                       |            max follower,         tail cut from    one chip error)
           +----------- bias (IREF 20 nA, RANGE) --+            replica for REF)      the held peak)
+                                                                                        |
+                                                                                        +--> buffer --> DATA pin
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists of the four blocks (no block is drawn yet), simulated by `signoff run signoff/wake.toml` with the bench named in the last column.
+Every figure below comes from `signoff run signoff/wake.toml` with the bench named in the last column.
+The carrier amplifier is simulated as extracted from its layout (capacitance only), and the bias block, detector and slicer as schematics with estimated wire loads.
 Corners are tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, and mismatch rows use fixed seeds at tt_027C_1v80.
 
 | Row | Limit | tt | ss | ff | Bench |
 | --- | --- | --- | --- | --- | --- |
 | wake_tt, wake_3mv: wakes at 3 mV, high range | exactly 1 at tt, at least 1 | 1 | 1 | 1 | chain_3mv |
 | wake_once_300mv: wakes at 300 mV, low range | exactly 1 | 1 | 1 | 1 | chain_300mv |
-| gain_high: carrier gain at 125 kHz, high range | 26 to 32 dB | 29.4 | 30.5 | 28.3 | amp_ac |
-| gain_high_mismatch: 20 samples | 26 to 32 dB | 27.6 to 30.3 | | | amp_ac |
-| gain_step: step between ranges | 18 to 22 dB | 19.6 | 19.3 | 19.7 | amp_ac |
-| noise: input-referred at 125 kHz | 400 nV/rtHz at most | 248 | 225 | 286 | amp_noise |
-| current: VDDA, high range, idle | 0.6 uA at most | 0.42 | | | chain_idle |
-| slicer_offset: sigma of 30 samples | 4 mV at most | 1.28 | | | slicer_offset |
-| gain_spread (stretch): 20 samples and corners | 28 to 30 dB | 26.6 to 31.5, missed (pending) | | | amp_ac |
+| gain_high: carrier gain at 125 kHz, high range | 26 to 32 dB | 29.13 | 30.01 | 28.09 | amp_ac |
+| gain_high_mismatch: 20 samples | 26 to 32 dB | 28.21 to 31.33 | | | amp_ac |
+| gain_step: step between ranges | 18 to 22 dB | 19.50 | 19.22 | 19.77 | amp_ac |
+| noise: input-referred at 125 kHz | 400 nV/rtHz at most | 244 | 221 | 281 | amp_noise |
+| current: VDDA, high range, idle | 0.6 uA at most | 0.423 | | | chain_idle |
+| slicer_offset: sigma of 30 samples | 4 mV at most | 1.15 | | | slicer_offset |
+| gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 28.21 to 31.33 | 29.09 to 32.24 | 27.19 to 30.10 | amp_ac, missed (pending) |
 | model_agreement, model_gain_high, missed_wakes_2mv | | not built | | | model |
 | logic_bench, logic_reset, flow_* | | not built | | | correlator |
 
@@ -42,26 +45,34 @@ The project adds its own rows, from the design review.
 | --- | --- | --- | --- | --- | --- |
 | span_high_top: wakes at 20 mV, high range | exactly 1 | 1 | 1 | 1 | chain_20mv_high |
 | span_low_bottom: wakes at 20 mV, low range | exactly 1 | 1 | 1 | 1 | chain_20mv_low |
-| env_step_3mv: ENV - REF at 3 mV, steady carrier | 10 mV at least | 22.3 | 32.9 | 13.8 | det_env |
+| env_step_3mv: ENV - REF at 3 mV, steady carrier | 10 mV at least | 18.5 | 25.6 | 11.7 | det_env |
 | range_toggle_idle: DATA edges as RANGE toggles while idle | 0 | 0 | 0 | 0 | range_toggle |
 | range_toggle_wake: wakes just after a range change | exactly 1 | 1 | 1 | 1 | range_toggle |
 | burst_recovery_wake: wakes 0.5 ms after a 300 mV burst, high range | exactly 1 | 1 | 1 | 1 | burst_recovery |
-| idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 2.1 to 8.5 | | | det_slicer_offset |
+| idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 1.79 to 8.40 | | | det_slicer_offset |
+| wake_3mv_mismatch: wakes at 3 mV, 8 samples | exactly 1 | 1 in every sample | | | chain_3mv |
+| supply_step_idle: DATA edges as idle VDDA steps 50 mV each way in 1 us | 0 | 0 | 0 | 0 | supply_step |
+| powerup_wake, powerup_early: wakes for the word, and before it, after VDDA, VDDD and IREF ramp up together | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
+| iref_late_wake, iref_late_early: the same with IREF 1 ms late | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_late |
 
-Each wake count is the one farthest from one among four correlators clocked a quarter clock period apart from the same DATA, so every sampling phase is covered.
+The planted faults fault_bleed_unit (the stage-1 bleed cascode of one side left off its output, gain_high 23.3 dB at ff) and fault_slicer (the slicer input pair at a tenth of its size, sigma 8.50 mV) are caught, and so is the layout fault of signoff/carrier_amp.toml, which LVS refuses.
+signoff/carrier_amp.toml ends SIGNOFF PASS, with amp_gain_high met on the drawn amplifier alone.
+
+Each wake count is the one farthest from one among four correlators clocked a quarter clock period apart from the same SLICE, so every sampling phase is covered.
+Every chain bench loads the DATA pin with 1 pF.
 The two ranges overlap in input span.
-At tt_027C_1v80 the high range wakes once at every phase from 3 to 100 mV peak and the low range from 20 to 300 mV, from the chain_20mv_high and chain_20mv_low benches swept with `--at peak=...` (schematic).
+At tt_027C_1v80 the high range woke once at every phase from 3 to 100 mV peak and the low range from 20 to 300 mV, from the chain_20mv_high and chain_20mv_low benches swept with `--at peak=...` on the schematic before the amplifier was drawn. That sweep has not been rerun on the present circuit, whose rows at 3, 20 and 300 mV are in the tables above.
 
 ## Blocks and pins
 
 | Block | File | Function |
 | --- | --- | --- |
-| bias | cells/bias.spice | self-cascode NMOS and PMOS mirrors from IREF, one reference current into each block, VCM, the RANGE-switched detector current |
-| carrier_amp | cells/carrier_amp.spice, cells/amp_stage.spice | two current-bleeding stages with the interstage coupling and every mirror that sets the bleed ratio |
-| envelope_detector | cells/envelope_detector.spice | MIM and NMOS-resistor coupling, NMOS max follower on a hold capacitor, replica for REF |
-| slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output, and a tail cut that pulls DATA low once ENV falls about 15 mV below its held peak |
+| bias | cells/bias.spice | self-cascode NMOS and PMOS mirrors from IREF, one reference current into each block, VCM from a copy of the stage-1 pair over a copy of a tail unit, the RANGE-switched detector current |
+| carrier_amp | cells/carrier_amp.spice, cells/amp_stage.spice, both written by cells/gen_carrier_amp.py; layout/carrier_amp.py | two current-bleeding stages with the interstage coupling and every mirror that sets the bleed ratio, drawn |
+| envelope_detector | cells/envelope_detector.spice | MIM and NMOS-resistor coupling, NMOS max follower on a hold capacitor, replica for REF whose gate takes supply steps from VDDA as the follower gates do |
+| slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up, and the DATA pin buffer |
 | wake_rx | cells/wake_rx.spice | the analog top level, which only connects the four blocks |
-| correlator | rtl/correlator.sv | two-flop synchroniser, 61-sample history, one-error match of the word 0011 0101 0110 1100, 16-cycle hold-off |
+| correlator | rtl/correlator.sv | two-flop synchroniser on SLICE, 61-sample history, one-error match of the word 0011 0101 0110 1100, 16-cycle hold-off |
 
 | Pin | Direction | Function |
 | --- | --- | --- |
@@ -73,7 +84,8 @@ At tt_027C_1v80 the high range wakes once at every phase from 3 to 100 mV peak a
 | IREF | analog input | 20 nA reference current, sourced into the pin from VDDA |
 | RANGE | digital input | 1 selects high gain, 0 low gain |
 | CLK, RST_N | digital input | 16 kHz correlator clock, active-low reset |
-| DATA | digital output | slicer output |
+| DATA | digital output | slicer output through a CMOS buffer with no static current, rated for 1 pF |
+| SLICE | on-chip | slicer output into the correlator, 5 fF of input and wiring |
 | WAKE | digital output | one clock period high for each detected word |
 
 ## Running it
@@ -90,17 +102,38 @@ make test    # the tests (pytest)
 ```
 
 `make signoff` runs `signoff run` on each configuration in signoff/, as CI does in `.ci/run`.
-`make tail` prints the ringing tail in low range at 30, 100 and 300 mV, `make phases` moves the word against the four correlator clocks at the three corners, and `make headroom` prints the operating points of every block at the two extreme corners.
+`make tail` prints the ringing tail in low range at 30, 100 and 300 mV, and `make phases` moves the word against the four correlator clocks at the three corners.
+`make headroom` prints the saturation margin of every current source and cascode at the two extreme corners and the four crossings, and `make crossings` runs each block's shortest bench at the crossings (crossings/crossings.toml, outside CI).
+`make bleed` prints the bleed ratios, the amplifier current and the coupling corners, which read devices by name on the schematic.
+`make layout` draws the carrier amplifier into build/layout/carrier_amp.gds, `make caps` extracts it and prints the capacitance of the stage outputs, and `make layout-plot` redraws doc/carrier_amp_layout.png with the KLayout Python module (`$PYTHON_EXE`).
 `make tables` sweeps the gm/ID tables into build/gmid/, from which the scripts in sizing/ give the device sizes.
+
+## Layout
+
+The carrier amplifier is drawn by layout/carrier_amp.py, a gdstk script that reads the device list of cells/gen_carrier_amp.py, so the netlist and the layout carry the same devices and nets.
+The NMOS and PMOS unit arrays share one gate line each and are interleaved on a common centroid about the stage-1 pair's axis, with dummy units at both ends of every row, and the two bleed sides of each stage are mirror images.
+Both input pairs are common-centroid quads, and the diode loads sit side by side.
+Each terminal drops in metal1 to a metal2 track of its net, signal tracks lie next to their own row with a quiet net between two signals, and the coupling capacitors' plates rise in metal4.
+signoff/carrier_amp.toml judges the drawn amplifier alone (DRC in KLayout and Magic, LVS in netgen, extraction, and the row amp_gain_high), and signoff/wake.toml simulates the extracted amplifier in every bench.
+
+| Figure | Value | Source |
+| --- | --- | --- |
+| area | 16,900 um2 (107.8 x 156.8 um) | carrier_amp.area_um2, signoff run signoff/carrier_amp.toml |
+| O1P, O1N (stage-1 outputs) | 25.4, 29.1 fF | make caps, extracted |
+| OUTP, OUTN (stage-2 outputs) | 11.9, 12.9 fF | make caps, extracted |
+
+![carrier amplifier layout](doc/carrier_amp_layout.png)
 
 ## Sign-off
 
-signoff/wake.toml (kind models) includes signoff/wake.limits.toml, the specification's locked limits, and lists the four leaf blocks as cells with their schematics.
-Every bench is a plain ngspice deck in benches/, and each figure names its netlist (schematic until a block is drawn).
+signoff/wake.toml (kind models) includes signoff/wake.limits.toml, the specification's locked limits, and lists the four leaf blocks as cells with their schematics, the carrier amplifier also with its layout, so that every bench simulates it extracted.
+signoff/carrier_amp.toml (kind analog) includes signoff/carrier_amp.limits.toml and judges the drawn amplifier alone.
+Every bench is a plain ngspice deck in benches/, and each figure names its netlist.
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons and best figures.
 
 ## Documents
 
 - doc/design_review.rst: the review's failing cases, their fixes and the runs that show them, with the headroom table.
-- doc/chain_3mv.png: DATA and the four WAKE outputs of chain_3mv at tt_027C_1v80 (schematic), made by `make wake`.
+- doc/chain_3mv.png: DATA and the four WAKE outputs of chain_3mv at tt_027C_1v80 (extracted amplifier, other blocks schematic), made by `make wake`.
+- doc/carrier_amp_layout.png: the drawn carrier amplifier, made by `make layout-plot`.
 - doc/failures.rst: design failures met on the way, with cause and fix.
