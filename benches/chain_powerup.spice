@@ -1,17 +1,15 @@
-* chain from power-up: VDDA, VDDD and RANGE ramp from 0 V with a 100 us edge, IREF rises with the same
-* edge after a delay, and the 3 mV word follows in high range
+* chain from power-up: VDDA, VDDD and RANGE ramp from 0 V with a 100 us edge, and the 3 mV word follows
+* in high range. The deck gives IREF, the word start and the stop time.
 .include $ROOT/cells/wake_rx.spice
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/correlator.spice
 
-* the correlators leave reset once the supplies are up, and the word starts at 3 ms on a clock edge
-* the post script in signoff/wake.toml takes the same word start
-.param peak=3m q=20 chip=250u period=62.5u ramp=100u reset={ramp+20u} start=3m stop={start+5m}
+* the correlators leave reset once the supplies are up, and the word starts on a clock edge
+.param peak=3m q=20 chip=250u period=62.5u ramp=100u reset={ramp+20u}
 
-* supplies and references
+* supplies and range
 VDDA vdda 0 pwl(0 0 {ramp} {vdd})
 VDDD vddd 0 pwl(0 0 {ramp} {vddd})
-IREF vdda iref pwl(0 0 {iref_delay} 0 {iref_delay+ramp} 20n)
 VRANGE range_source 0 pwl(0 0 {ramp} {vdd})
 RRANGE range_source range 1k
 CRANGE range 0 50f

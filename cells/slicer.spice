@@ -105,12 +105,11 @@ XMBC PB PB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMBD DB PB VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DB rises once ENV falls the step below PEAK
 XMK SLICE DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 5 nA pull-up of the output
 
-* bias-good timer
-* Without IREF every current limit of the output is off, and READY sits low on its diode stack, so
-* XMHP drives HOLD high, SLICE is pulled low and AVG is tied to REF. Once the bias is up, a quarter
-* of an ISLC unit charges READY, and HOLD falls when READY comes within 0.6 to 0.8 V of VDDA, 0.9 to
-* 1.1 ms later. By then the detector gates, pumped by the supply ramp while their resistors had no
-* bias, are back at VB.
+* bias-good hold
+* A quarter of an ISLC unit charges READY, and HOLD falls when READY comes within 0.6 to 0.8 V of
+* VDDA, 0.9 to 1.1 ms after the bias comes up. While READY is low, XMHP drives HOLD high, SLICE is
+* pulled low and AVG is tied to REF. This gives the detector gates time to return to VB after the
+* supply ramp or a loss of IREF has pumped them.
 XMRT1 READY ISLC RT1 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units in series, 1.25 nA
 XMRT2 RT1 ISLC RT2 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRT3 RT2 ISLC RT3 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -124,6 +123,22 @@ XMHP HOLD READY VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 XMHN HOLD NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA, the most the timer draws while READY passes the trip
 XMHD SLICE HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far stronger than the 5 nA pull-up
 XMHA AVG HOLD REF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, for little charge and leakage on AVG
+
+* bias monitor
+* COPY is a slow copy of ISLC, a quarter unit on 2 pF, and XMBP compares the current it sets with one
+* live NG unit. With the bias present ABSENT sits near VSS. When IREF is lost the live units collapse
+* within about 20 us while COPY lags, so ABSENT rises and XMBR empties READY, which cannot recharge
+* until the bias returns. An absolute current threshold would need a reference that this die does
+* not have without IREF, since off-state leakage spans four decades across the corners.
+XMBN1 COPY NG CP1 VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four NG units in series, 1.25 nA
+XMBN2 CP1 NG CP2 VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN3 CP2 NG CP3 VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN4 CP3 NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBD COPY COPY VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, COPY sits near ISLC
+XCB COPY VDDA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF to VDDA, so COPY follows supply steps
+XMBP ABSENT COPY VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 nA from COPY
+XMBL ABSENT NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA live unit, four times MBP
+XMBR READY ABSENT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 1.5 pF in a few us
 
 * pin buffer
 * SLICE moves at the 5 nA limits, so the first inverter is long for little through-current and a
@@ -166,4 +181,9 @@ CW32 RT3 VSS 1f
 CW26 HOLD VSS 3f
 CW27 SLICE VSS 3f
 CW28 SLICE_B VSS 2f
+CW33 COPY VSS 3f
+CW34 CP1 VSS 1f
+CW35 CP2 VSS 1f
+CW36 CP3 VSS 1f
+CW37 ABSENT VSS 2f
 .ends slicer

@@ -238,3 +238,18 @@ def test_command_new_options(tmp_path):
     for option in (["--tail", "1e-3"], ["--word-start", "x"], ["--no-word", "--word-start", "1e-3"]):
         bad = subprocess.run([sys.executable, script, str(path), "--vdd", "1.8", *option], capture_output=True, text=True)
         assert bad.returncode != 0
+
+
+def test_idle_window_and_word_start_together(tmp_path):
+    # a false DATA pulse at 0.2 ms and a false wake at 0.3 ms fall before the word at 0.45 ms
+    time = np.arange(0, 3e-3, STEP)
+    bursts = [(start + 0.3e-3, end + 0.3e-3) for start, end in BURSTS]
+    data_edges = [(0.2e-3, 0.25e-3)] + [(start + 40e-6, end + 100e-6) for start, end in bursts]
+    waves = {"v(env)": pulse_train(time, bursts) / VDD, "v(data)": pulse_train(time, data_edges)}
+    for index in range(4):
+        waves[f"v(wake{index})"] = pulse_train(time, [(0.3e-3, 0.3625e-3)] * (index == 2) + [(2.3e-3, 2.3625e-3)])
+    path = write_waves(tmp_path / "chain.txt", time, waves)
+    figures = measure(path, VDD / 2, idle=(0.1e-3, 0.45e-3), word_start=0.45e-3)
+    assert (figures["data_edges_idle"], figures["wakes_early"], figures["wakes"]) == (1, 1, 1)
+    figures = measure(path, VDD / 2, idle=(0.3e-3, 0.45e-3), word_start=0.45e-3)
+    assert figures["data_edges_idle"] == 0
