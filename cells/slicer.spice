@@ -107,7 +107,7 @@ XMK SLICE DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2
 
 * bias-good hold
 * A quarter of an ISLC unit charges READY, and HOLD falls when READY comes within 0.6 to 0.8 V of
-* VDDA, 0.9 to 1.1 ms after the bias comes up. While READY is low, XMHP drives HOLD high, SLICE is
+* VDDA, 0.9 to 1.2 ms after the bias comes up. While READY is low, XMHP drives HOLD high, SLICE is
 * pulled low and AVG is tied to REF. This gives the detector gates time to return to VB after the
 * supply ramp or a loss of IREF has pumped them.
 XMRT1 READY ISLC RT1 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units in series, 1.25 nA
@@ -137,7 +137,7 @@ XMBN4 CP3 NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMBD COPY COPY VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, COPY sits near ISLC
 XCB COPY VDDA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF to VDDA, so COPY follows supply steps
 XMBP ABSENT COPY VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 nA from COPY
-XMBL ABSENT NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA live unit, four times MBP
+XMBL ABSENT NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA live unit, four times XMBP
 XMBR READY ABSENT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 1.5 pF in a few us
 
 * pin buffer
