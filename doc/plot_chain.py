@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(source, target, title="chain_3mv, tt_027C_1v80, schematic"):
+def main(source, target, title="chain_3mv, tt_027C_1v80, extracted amplifier"):
     lines = open(source).read().split("\n")
     names = lines[0].split()
     table = np.loadtxt(lines[1:])
