@@ -170,3 +170,35 @@ The 50 nA low-range sink pulled ENV to 0.15 V at ff_070C_1v98, which left the EN
 A missing device read as its neighbour
 --------------------------------------
 When a device named in the headroom deck was not in the netlist, ngspice kept the previous vds and vdsat and printed them under the new name. The deck now clears both before each read, so the measure script fails instead.
+
+Load replica for the replica gate
+---------------------------------
+A first fix for supply steps gave the detector's replica gate a copy of the stage-2 load, fed 2.5 nA mirrored from VM. The step's charge returning through the coupling resistors lifted VB and VM by about 6 mV, so the copy's current rose about 20 % and its node fell 8 mV short of the outputs' step, and GR had one capacitor for two follower gates. ENV - REF still reached 3.9 to 4.2 mV. GR now takes the step straight from VDDA through the capacitance and resistors of GP and GN together.
+
+Hold released before the detector gates settled
+-----------------------------------------------
+The replica gate's coupling to VDDA pumps GR to about 1.7 V during the supply ramp, while its resistors have no bias. A first bias-good timer released 0.45 to 0.9 ms after the bias, while REF was still up to 0.2 V above ENV. AVG, tied to the falling REF, ended 36 mV below it, and DATA stayed high from 2 to 6.5 ms (tt, IREF late). The timer now charges 1.5 pF from 1.25 nA and releases 0.9 to 1.1 ms after the bias.
+
+Timer state set by leakage
+--------------------------
+With a plain inverter on READY the trip point (0.61 V at ss) lay within 0.06 V of READY's level without bias (0.55 V at ss), which leakage sets. HOLD now comes from the XMHP and XMHN comparator, whose trip lies 0.6 to 0.8 V below VDDA, at least 0.3 V above that level.
+
+A one-shot hold
+---------------
+The bias-good hold only ran at power-up. When IREF was lost after power-up, READY sagged only from 1.80 to 1.73 V, so HOLD stayed low, the stage-2 outputs rose to VDDA, ENV sat 170 mV above REF and DATA stayed high through the loss (tt). At ff HOLD came back late and released 17 us after IREF returned, with a 37 us false pulse. A bias monitor now compares a slow copy of ISLC with a live unit and empties READY whenever the bias falls away, so the hold restarts on every return of IREF.
+
+Wide PMOS cascodes on the stage outputs
+---------------------------------------
+Eight-times-wider PMOS bleed cascodes (32/0.5) gave the unit arrays their headroom but cost 1.3 dB of gain through drain capacitance on the stage outputs. The cascodes are now 4/0.25, the same width at half the length, which lowers their VSG by 0.12 to 0.16 V.
+
+Clamp replica scaled across width bins
+--------------------------------------
+Scaling the clamp and its gate replica by W/L (6.72/0.5 and 1.68/0.5) raised CLAMP by only 16 mV of the 110 mV needed, because this kit's pfet threshold depends on the width bin and a 0.42 um device needs about 0.1 V less VSG than a wide one. The clamp and its replica are now narrow 0.42/0.5 devices, with six load replicas.
+
+Coupling corner after the resistor change
+-----------------------------------------
+With the resistor replica scaled to the 0.42/0.5 resistor geometry (16 replicas) the interstage corner fell to 243 to 292 Hz. The resistors and their replica now share one 3.36/1 geometry, with 11 replicas, and the corner is 366 to 424 Hz.
+
+Sizing script outside its table
+-------------------------------
+size_carrier_amp.py stopped on L = 0.25 um, which lies outside the swept gm/ID tables. It now reads the slope at L = 0.5 um at the same W/L and says so.
