@@ -329,3 +329,32 @@ Figures are from ``signoff run signoff/wake.toml`` on the extracted carrier ampl
      - minor
      - The ramp starts 24 mV below REF, and the trip is measured against AVG by the tested benches/trip_measure.py. The step delay moved into its own bench, slicer_delay.
      - Row slicer_offset: sigma 1.15 mV over 30 samples at tt_027C_1v80. The planted fault fault_slicer (input pair at a tenth of its size) gives 8.50 mV.
+
+Review of the changed circuit
+-----------------------------
+
+The changes above (the DATA pin buffer and SLICE, the bias-good hold, the replica gate's supply coupling, the new VCM generator and IRES output, and the carrier amplifier's new cascodes, clamp and resistor replicas) were read by one more fresh reviewer, who ran scratch decks on the extracted amplifier with the other blocks as schematics.
+Two faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - The bias-good hold was a power-on timer only. With IREF lost for 1 ms after power-up, READY sagged from 1.80 to 1.73 V and HOLD stayed low, the stage-2 outputs rose to VDDA without IAMP, ENV sat 170 mV above REF and DATA stayed high through the loss (tt). At ff the hold released 17 us after IREF returned and DATA gave a 37 us false pulse. The word after the loss still woke once.
+     - moderate
+     - A bias monitor in the slicer compares a slow copy of ISLC (a quarter unit on 2 pF) with a live NG unit. When IREF falls away the live unit collapses within about 20 us while the copy lags, so ABSENT rises and empties READY, which cannot recharge until the bias returns. The hold then restarts on every return of IREF.
+     - chain_iref_drop ramps the supplies with IREF, drops IREF for 1 ms from 2.5 ms and sends the 3 mV word at 4.5 ms. Rows iref_drop_idle (no DATA edge from the loss to the word), iref_drop_wake (one wake) and iref_drop_early (no wake before the word) hold at the three corners (README).
+   * - F2
+     - The README and this document still gave schematic figures from before the amplifier was drawn, and the headroom table predated the new VCM generator.
+     - minor
+     - Both now give the figures of the present circuit and name their netlists.
+     - README and the sections above.
+
+Cases worked that closed: the headroom at the three corners and the four crossings (smallest 58.8 mV, ff_070C_1v62), gain and step at seven corners on the extracted amplifier (27.98 to 30.24 dB and 19.20 to 19.79 dB), noise (221 to 281 nV/rtHz), the timer's rest state at six corners (READY within 78 mV of VDDA, so HOLD and SLICE are low), a slow power-up with supplies, IREF and RANGE ramped over 5 ms (no DATA edge before the word, one wake on every correlator, tt), power-up at ss, and the DATA buffer into 1 pF (edges of 10 to 250 ns, no static current).
+Not run in that review: supply ramps faster than 100 us, RANGE changing during the hold, a supply step or a word during the hold, chain runs at the crossings and mismatch.
