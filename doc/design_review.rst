@@ -287,7 +287,7 @@ Figures are from ``signoff run signoff/wake.toml`` on the extracted carrier ampl
    * - L2
      - With no reference current DATA floated at 0.52 V, inside the correlator input's switching range, and pulsed high when IREF arrived. AVG started 11 mV above REF and settled with a 2.1 ms time constant.
      - serious
-     - A bias-good hold in the slicer. A 1.25 nA copy of ISLC charges 1.5 pF, and a comparator releases HOLD once READY is 0.6 to 0.8 V below VDDA, about 0.9 to 1.1 ms after the bias is up, when the detector gates have come back from the supply ramp. HOLD pulls SLICE low and ties AVG to REF, and without IREF it is driven high by an on pfet, not by leakage.
+     - A bias-good hold in the slicer. A 1.25 nA copy of ISLC charges 1.5 pF, and a comparator releases HOLD once READY is 0.6 to 0.8 V below VDDA, about 0.9 to 1.2 ms after the bias is up, when the detector gates have come back from the supply ramp. HOLD pulls SLICE low and ties AVG to REF, and without IREF it is driven high by an on pfet, not by leakage.
      - chain_powerup ramps VDDA and VDDD from 0 V in 100 us with IREF, and chain_iref_late with IREF 1 ms late, then sends the 3 mV word at 3 ms. Rows powerup_wake and iref_late_wake, one wake: 1, 1 and 1 and 1, 1 and 1. Rows powerup_early and iref_late_early, no pulse before the word on any of the four correlators: 0, 0 and 0 and 0, 0 and 0. DATA is below a tenth of VDDD 0, 0 and 27.8 us after the ramp starts (data_quiet_us), and at ff it rises to 0.33 V before the hold is established while VDDA is still near 0.5 V.
    * - L3
      - DATA was the correlator input and a pin, driven by 5 nA limits. At 1 pF an isolated one chip reached only about 0.75 V and nothing woke.
@@ -348,7 +348,7 @@ Two faults were found.
    * - F1
      - The bias-good hold was a power-on timer only. With IREF lost for 1 ms after power-up, READY sagged from 1.80 to 1.73 V and HOLD stayed low, the stage-2 outputs rose to VDDA without IAMP, ENV sat 170 mV above REF and DATA stayed high through the loss (tt). At ff the hold released 17 us after IREF returned and DATA gave a 37 us false pulse. The word after the loss still woke once.
      - moderate
-     - A bias monitor in the slicer compares a slow copy of ISLC (a quarter unit on 2 pF) with a live NG unit. When IREF falls away the live unit collapses within about 20 us while the copy lags, so ABSENT rises and empties READY, which cannot recharge until the bias returns. The hold then restarts on every return of IREF.
+     - A bias monitor in the slicer compares a slow copy of ISLC (a quarter unit on 2 pF) with a live NG unit. When IREF falls away the live unit collapses within about 20 us while the copy lags, so ABSENT rises and empties READY, which cannot recharge until the bias returns. The hold then restarts on every return of IREF. The monitor's copy settles 1 to 2 ms after power-up, so a loss in that window is seen late, and a fall of IREF much slower than about 100 us or a partial drop may not be seen. Those cases have not been run.
      - chain_iref_drop ramps the supplies with IREF, drops IREF for 1 ms from 2.5 ms and sends the 3 mV word at 4.5 ms. Rows iref_drop_idle (no DATA edge from the loss to the word), iref_drop_wake (one wake) and iref_drop_early (no wake before the word) hold at the three corners (README).
    * - F2
      - The README and this document still gave schematic figures from before the amplifier was drawn, and the headroom table predated the new VCM generator.
