@@ -177,7 +177,7 @@ A first fix for supply steps gave the detector's replica gate a copy of the stag
 
 Hold released before the detector gates settled
 -----------------------------------------------
-The replica gate's coupling to VDDA pumps GR to about 1.7 V during the supply ramp, while its resistors have no bias. A first bias-good timer released 0.45 to 0.9 ms after the bias, while REF was still up to 0.2 V above ENV. AVG, tied to the falling REF, ended 36 mV below it, and DATA stayed high from 2 to 6.5 ms (tt, IREF late). The timer now charges 1.5 pF from 1.25 nA and releases 0.9 to 1.1 ms after the bias.
+The replica gate's coupling to VDDA pumps GR to about 1.7 V during the supply ramp, while its resistors have no bias. A first bias-good timer released 0.45 to 0.9 ms after the bias, while REF was still up to 0.2 V above ENV. AVG, tied to the falling REF, ended 36 mV below it, and DATA stayed high from 2 to 6.5 ms (tt, IREF late). The timer now charges 1.5 pF from 1.25 nA and releases 0.9 to 1.2 ms after the bias.
 
 Timer state set by leakage
 --------------------------

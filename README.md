@@ -70,7 +70,7 @@ At tt_027C_1v80 the high range woke once at every phase from 3 to 100 mV peak an
 | bias | cells/bias.spice | self-cascode NMOS and PMOS mirrors from IREF, one reference current into each block, VCM from a copy of the stage-1 pair over a copy of a tail unit, the RANGE-switched detector current |
 | carrier_amp | cells/carrier_amp.spice, cells/amp_stage.spice, both written by cells/gen_carrier_amp.py; layout/carrier_amp.py | two current-bleeding stages with the interstage coupling and every mirror that sets the bleed ratio, drawn |
 | envelope_detector | cells/envelope_detector.spice | MIM and NMOS-resistor coupling, NMOS max follower on a hold capacitor, replica for REF whose gate takes supply steps from VDDA as the follower gates do |
-| slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up, and the DATA pin buffer |
+| slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up or returns, and the DATA pin buffer |
 | wake_rx | cells/wake_rx.spice | the analog top level, which only connects the four blocks |
 | correlator | rtl/correlator.sv | two-flop synchroniser on SLICE, 61-sample history, one-error match of the word 0011 0101 0110 1100, 16-cycle hold-off |
 
