@@ -146,6 +146,7 @@ Crossings
 
 ``make crossings`` runs the shortest bench of each block once on nominal devices at the four crossings of the specification's ranges, defined in crossings/crossings.toml, outside CI.
 The carrier amplifier is the extracted layout and the other blocks are schematics (signoff sim labels every row "on the schematic", which is its wording for a models configuration, not the netlist used).
+These runs were made before the slicer's bias monitor was added, which draws about 3 nA more at tt.
 Every locked row that these benches carry is met at every crossing.
 T_tail at 300 mV in low range reaches 120.1 and 121.0 us at the two ss crossings against the plan's 120 us budget, which is no row, and chain_300mv still wakes once there.
 

@@ -4,7 +4,7 @@ bourn-wake is an always-on 125 kHz wake-up receiver for wearable and implant SoC
 A centre-tapped pickup coil outside the core receives an on-off-keyed field.
 A two-stage current-bleeding amplifier, an envelope detector and a continuous-time slicer turn the field into DATA, and a correlator pulses WAKE once for each 16-chip wake word at 4 kb/s.
 The RANGE pin selects high gain for weak fields (3 mV peak at the coil) and low gain for strong near fields (up to 300 mV), where the coil's ringing tail would otherwise add false chips.
-The analog supply current in high range is 0.423 uA at tt_027C_1v80 (chain_idle, extracted amplifier), against a limit of 0.6 uA.
+The analog supply current in high range is 0.426 uA at tt_027C_1v80 (chain_idle, extracted amplifier), against a limit of 0.6 uA.
 
 ```
    coil (off chip, Q 20, 225 pF)
@@ -33,7 +33,7 @@ Corners are tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, and mismatch rows use f
 | gain_high_mismatch: 20 samples | 26 to 32 dB | 28.21 to 31.33 | | | amp_ac |
 | gain_step: step between ranges | 18 to 22 dB | 19.50 | 19.22 | 19.77 | amp_ac |
 | noise: input-referred at 125 kHz | 400 nV/rtHz at most | 244 | 221 | 281 | amp_noise |
-| current: VDDA, high range, idle | 0.6 uA at most | 0.423 | | | chain_idle |
+| current: VDDA, high range, idle | 0.6 uA at most | 0.426 | | | chain_idle |
 | slicer_offset: sigma of 30 samples | 4 mV at most | 1.15 | | | slicer_offset |
 | gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 28.21 to 31.33 | 29.09 to 32.24 | 27.19 to 30.10 | amp_ac, missed (pending) |
 | model_agreement, model_gain_high, missed_wakes_2mv | | not built | | | model |
@@ -54,6 +54,8 @@ The project adds its own rows, from the design review.
 | supply_step_idle: DATA edges as idle VDDA steps 50 mV each way in 1 us | 0 | 0 | 0 | 0 | supply_step |
 | powerup_wake, powerup_early: wakes for the word, and before it, after VDDA, VDDD and IREF ramp up together | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
 | iref_late_wake, iref_late_early: the same with IREF 1 ms late | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_late |
+| iref_drop_idle: DATA edges from a 1 ms loss of IREF until the word | 0 | 0 | 0 | 0 | chain_iref_drop |
+| iref_drop_wake, iref_drop_early: wakes for the word 1 ms after IREF returns, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_drop |
 
 The planted faults fault_bleed_unit (the stage-1 bleed cascode of one side left off its output, gain_high 23.3 dB at ff) and fault_slicer (the slicer input pair at a tenth of its size, sigma 8.50 mV) are caught, and so is the layout fault of signoff/carrier_amp.toml, which LVS refuses.
 signoff/carrier_amp.toml ends SIGNOFF PASS, with amp_gain_high met on the drawn amplifier alone.
