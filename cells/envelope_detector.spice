@@ -25,7 +25,7 @@ XMRN GN IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 * GR takes VB through resistors like those of the followers, so it sees the same leakage drop and
 * none of the carrier current that the coupling resistors return into VB. It drives two followers,
 * so it has the capacitors and resistors of GP and GN together.
-XMRG1 GR IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRG1 GR IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one resistor unit for each replica follower
 XMRG2 GR IRES VB VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The stage-2 outputs sit one load-diode VSG below VDDA, so a supply step reaches GP and GN through

@@ -142,11 +142,11 @@ XMBR READY ABSENT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as
 
 * pin buffer
 * SLICE moves at the 5 nA limits, so the first inverter is long for little through-current and a
-* light load on SLICE. The second drives the pin's 1 pF in about 30 ns at ss, 0 C, 1.62 V.
-XMU1P SLICE_B SLICE VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMU1N SLICE_B SLICE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMU2P DATA SLICE_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2N DATA SLICE_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* light load on SLICE. The second is sized for the pin's 1 pF.
+XMU1P SLICE_B SLICE VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, little crowbar current as SLICE slews
+XMU1N SLICE_B SLICE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU1P
+XMU2P DATA SLICE_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length, twice the nfet width for even edges into 1 pF
+XMU2N DATA SLICE_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum length for the pin edge
 
 * estimated wire loads, removed once drawn
 CW1 S1 VSS 3f
