@@ -3,7 +3,8 @@ PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
-.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean
+.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot \
+	logic logic-bench logic-reset flow clean
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
 CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset slicer_delay chain_idle chain_3mv chain_300mv
@@ -76,6 +77,20 @@ caps: setup all
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/carrier_amp.gds doc/carrier_amp_layout.png
+
+# correlator: testbench against the reference, reset test, and the stock OpenROAD flow
+logic: logic-bench logic-reset
+
+logic-bench: setup
+	$(PYTHON) tb/run_sim.py --top correlator_tb --figure failures \
+		tb/correlator_tb.sv tb/correlator_ref.sv rtl/correlator.sv
+
+logic-reset: setup
+	$(PYTHON) tb/run_sim.py --top correlator_reset_tb --figure unknown_outputs \
+		tb/correlator_reset_tb.sv rtl/correlator.sv
+
+flow: setup
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
