@@ -63,7 +63,10 @@ def main():
     if WORK.exists():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
-    env = dict(os.environ, PROJECT_ROOT=str(ROOT), TMPDIR="/tmp")
+    # settings of a calling make would reach the flow's make as overrides
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env.update(PROJECT_ROOT=str(ROOT), TMPDIR="/tmp")
     make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
             f"WORK_HOME={WORK / 'work'}"]
 
