@@ -202,3 +202,27 @@ With the resistor replica scaled to the 0.42/0.5 resistor geometry (16 replicas)
 Sizing script outside its table
 -------------------------------
 size_carrier_amp.py stopped on L = 0.25 um, which lies outside the swept gm/ID tables. It now reads the slope at L = 0.5 um at the same W/L and says so.
+
+Reference model that never woke
+-------------------------------
+The correlator's reference counted chip errors with ``$countones`` of an expression. Icarus 13 returns wrong counts there (4 for ``a ^ 16'h356C`` with ``a`` equal to the word, 12 for a function result that holds 8 ones), so the reference never woke and the testbench reported every wake as a mismatch. Both the reference and the testbench now count bits in loops of their own, and no ``$countones`` is used.
+
+Testbench crashed in vvp
+------------------------
+vvp stopped on a segmentation fault before the first time step when a task declared an automatic queue of its own. The queues the testbench needs are module variables, cleared by the tasks that fill them.
+
+Expected wake edge off by one
+-----------------------------
+The testbench counted rising clock edges in an ``always @(posedge clk)`` block, and the task that aligns the data waited on the same edge. Which of the two ran first decided the count it read, so expected wake edges moved by one between cases. The clock process now moves the count just before it raises the clock.
+
+Random streams with stray matches
+---------------------------------
+The first random-stream generator flipped chips of any window within one error of the word, and windows that spanned two planted words could not be moved. One stream held an extra wake (143 seen, 142 expected). Fill chips are now drawn one at a time, so that no window ending in them lies within one error of the word, and a whole stream is drawn again while any other window does.
+
+OpenSTA fanout count crashed
+----------------------------
+``sta::max_fanout_violation_count`` stopped openroad on a segmentation fault when it was called before any check report in the session. The timing script runs ``report_check_types`` for slew, capacitance and fanout first, and writes the counts after it.
+
+Hold repair on every shift stage
+--------------------------------
+With 0.25 ns of clock uncertainty on hold as well as setup, hold repair at the fast corner inserted 71 delay cells among 69 flops, and the correlator took 207 cells and 3,143 um2. A hold check compares one clock edge with itself, so edge-to-edge jitter does not apply. Hold now keeps 0.05 ns of uncertainty with the flow's 0.1 ns hold margin, and the correlator takes 139 cells, 2,462 um2 and 3 delay cells, with 0.14 ns of hold slack at the fast corner.
