@@ -3,13 +3,13 @@ PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
-.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean
+.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean model
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
 CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset slicer_delay chain_idle chain_3mv chain_300mv
 JOBS ?= 3
 
-all: tables cosim layout
+all: tables cosim layout model
 
 include rtl/cosim.mk
 
@@ -79,3 +79,10 @@ layout-plot: layout
 
 clean:
 	rm -rf build
+
+# Verilog-A model of the analog chain
+model: build/model/wake_chain.osdi
+
+build/model/wake_chain.osdi: model/wake_chain.va
+	mkdir -p build/model
+	openvaf $< -o $@
