@@ -80,7 +80,9 @@ def run(directory, name, text, outputs):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
     lines = log.read_text(errors="replace").split("\n")
-    errors = [line for line in lines if line.lstrip().lower().startswith("error") or "fatal" in line.lower()]
+    # a d_cosim library that fails to load leaves ngspice running with WAKE held low
+    markers = ("fatal", "failed to load", "cannot open shared library", "timestep too small")
+    errors = [line for line in lines if line.lstrip().lower().startswith("error") or any(m in line.lower() for m in markers)]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
     missing = [output for output in outputs if not (directory / output).is_file()]

@@ -192,3 +192,32 @@ def test_printed():
 def test_printed_missing_or_garbled(log):
     with pytest.raises(FitError):
         parameters.printed(log, "noise_terminal_nv")
+
+
+# deck runs
+
+GOOD_DECK = """divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_run_good_deck(tmp_path):
+    log = parameters.run(tmp_path, "divider", GOOD_DECK, [])
+    assert parameters.printed(log, "v(b)") == pytest.approx(0.5)
+
+
+def test_run_missing_output(tmp_path):
+    with pytest.raises(parameters.SimulationError):
+        parameters.run(tmp_path, "divider", GOOD_DECK, ["divider.txt"])
+
+
+def test_run_broken_deck(tmp_path):
+    with pytest.raises(parameters.SimulationError):
+        parameters.run(tmp_path, "broken", GOOD_DECK.replace("R2 b 0 1k", "R2 b 0 1k\nXU1 b c nosuchcell"), [])
