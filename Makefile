@@ -3,7 +3,7 @@ PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
-.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean model
+.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean model sensitivity false-wakes
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
 CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset slicer_delay chain_idle chain_3mv chain_300mv
@@ -86,3 +86,15 @@ model: build/model/wake_chain.osdi
 build/model/wake_chain.osdi: model/wake_chain.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# missed wakes against amplitude on the model at tt, with doc/sensitivity.png; JOBS decks at once
+sensitivity: setup all
+	MODEL_JOBS=$(JOBS) signoff sim model/records.toml model_sensitivity --corner tt_027C_1v80 --samples 0 \
+		--out build/sensitivity
+	$(PYTHON) model/plot_sensitivity.py build/sensitivity/spec/model_sensitivity/tt_027C_1v80/sensitivity.csv \
+		doc/sensitivity.png
+
+# false wakes over 10 s of noise alone on the model at tt
+false-wakes: setup all
+	MODEL_JOBS=$(JOBS) signoff sim model/records.toml model_false_wakes --corner tt_027C_1v80 --samples 0 \
+		--out build/false_wakes
