@@ -27,9 +27,10 @@ SETTLED = 0.1e-3
 RAMP = (0.5e-3, 3.5e-3)
 HOLD = (3.5e-3, 7e-3)
 CHARGE = (7e-3, 7.2e-3)
-FALL_TIME = 0.6e-3
-REST_END = 11e-3
-PULSE = (11e-3, 11.5e-3)
+CUT = (7.2e-3, 8.2e-3)
+REST = 8.3e-3
+REST_END = 14e-3
+PULSE = (14e-3, 14.5e-3)
 RELEASE = (30e-3, 5e-3)
 
 
@@ -182,19 +183,23 @@ def slicer(directory, header, netlist):
     # averaging ladder from its settling under the held step
     level = fit.average(time, step, HOLD[0] + SETTLED, HOLD[1])
     final, tau_average = fit.fit_settling(time, average, HOLD[0] + SETTLED, HOLD[1])
-    rest, _ = fit.fit_settling(time, average, CHARGE[1] + FALL_TIME, REST_END)
+    rest, _ = fit.fit_settling(time, average, REST, REST_END)
     k = (final - rest) / level
 
     # peak charge rate on the large step, and its offset below ENV while held
     offset = level - fit.average(time, peak, HOLD[1] - SETTLED, HOLD[1])
     charge_rate = float(np.max(np.gradient(peak, time)[fit.window(time, *CHARGE)]))
 
-    # tail cut on the fall: how far ENV lies below its held peak when SLICE falls
-    cut = fit.crossing(time, slice_out, half, CHARGE[1], rising=False)
-    cut_step = float(np.interp(cut, time, peak)) + offset - float(np.interp(cut, time, step))
+    # tail cut: with ENV dropped to the lower level the cut holds SLICE low until the peak has released
+    # to within the cut step of ENV
+    cut = fit.crossing(time, slice_out, half, CUT[0], rising=False)
+    release = fit.crossing(time, slice_out, half, cut)
+    if release > CUT[1]:
+        raise FitError("the tail cut does not let SLICE rise before ENV returns to REF")
+    cut_step = float(np.interp(release, time, peak) - np.interp(release, time, step)) + offset
 
     # peak release at rest, between the levels of ENV - REF that chips reach
-    upper = fit.crossing(time, peak, RELEASE[0], CHARGE[1], rising=False)
+    upper = fit.crossing(time, peak, RELEASE[0], REST, rising=False)
     lower = fit.crossing(time, peak, RELEASE[1], upper, rising=False)
     if lower > REST_END:
         raise FitError("the peak does not release before the pulse")
