@@ -190,12 +190,19 @@ def slicer(directory, header, netlist):
     offset = level - fit.average(time, peak, HOLD[1] - SETTLED, HOLD[1])
     charge_rate = float(np.max(np.gradient(peak, time)[fit.window(time, *CHARGE)]))
 
+    # delays from ENV passing the threshold to SLICE at half the supply
+    threshold = difference - delta
+    rise_delay = fit.crossing(time, slice_out, half, PULSE[0]) - fit.crossing(time, threshold, 0.0, PULSE[0])
+    fall_delay = (fit.crossing(time, slice_out, half, PULSE[1], rising=False)
+                  - fit.crossing(time, threshold, 0.0, PULSE[1], rising=False))
+
     # tail cut: with ENV dropped to the lower level the cut holds SLICE low until the peak has released
-    # to within the cut step of ENV
+    # to within the cut step of ENV; the gap is read one rise delay before SLICE rises
     cut = fit.crossing(time, slice_out, half, CUT[0], rising=False)
     release = fit.crossing(time, slice_out, half, cut)
     if release > CUT[1]:
         raise FitError("the tail cut does not let SLICE rise before ENV returns to REF")
+    release -= rise_delay
     cut_step = float(np.interp(release, time, peak) - np.interp(release, time, step)) + offset
 
     # peak release at rest, between the levels of ENV - REF that chips reach
@@ -205,11 +212,6 @@ def slicer(directory, header, netlist):
         raise FitError("the peak does not release before the pulse")
     release_rate = (RELEASE[0] - RELEASE[1]) / (lower - upper)
 
-    # delays from ENV passing the threshold to SLICE at half the supply
-    threshold = difference - delta
-    rise_delay = fit.crossing(time, slice_out, half, PULSE[0]) - fit.crossing(time, threshold, 0.0, PULSE[0])
-    fall_delay = (fit.crossing(time, slice_out, half, PULSE[1], rising=False)
-                  - fit.crossing(time, threshold, 0.0, PULSE[1], rising=False))
     return {
         "delta": delta, "k": k, "average_offset": rest, "tau_average": tau_average, "comparator_width": width,
         "charge_rate": charge_rate, "cut_step": cut_step, "release_rate": release_rate,

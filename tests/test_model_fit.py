@@ -221,3 +221,94 @@ def test_run_missing_output(tmp_path):
 def test_run_broken_deck(tmp_path):
     with pytest.raises(parameters.SimulationError):
         parameters.run(tmp_path, "broken", GOOD_DECK.replace("R2 b 0 1k", "R2 b 0 1k\nXU1 b c nosuchcell"), [])
+
+
+# whole block fits on synthetic waveforms
+
+def write_waves(path, waves):
+    names = list(waves)
+    return write(path, names, [waves[name] for name in names])
+
+
+def test_detector_fit_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters, "run", lambda *arguments, **options: "")
+    time = np.arange(0, 0.9e-3, 0.2e-6)
+    gain_db, square, cube, fourth = 29.0, 1.8, 9.0, -26.0
+    gain = 10 ** (gain_db / 20)
+    burst = (time >= parameters.BURST_ON) & (time < parameters.BURST_OFF)
+    waves = {"time": time, "v(field)": burst.astype(float)}
+    for index, amplitude in enumerate([0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 6e-3], start=1):
+        carrier = amplitude / 2 * np.sin(2 * np.pi * 125e3 * time) * burst
+        level = float(fit.conversion([amplitude * gain], square, cube, fourth, 6e-3 * gain)[0])
+        after_on = np.clip(time - parameters.BURST_ON, 0, None)
+        after_off = np.clip(time - parameters.BURST_OFF, 0, None)
+        rise = level * (1 - np.exp(-after_on / 15e-6))
+        step = np.where(time < parameters.BURST_OFF, rise, level * np.exp(-after_off / 25e-6))
+        waves.update({f"v(x{index}.inp)": 0.8 + carrier, f"v(x{index}.inn)": 0.8 - carrier,
+                      f"v(x{index}.xrx.outp)": 0.75 + gain * carrier, f"v(x{index}.xrx.outn)": 0.75 - gain * carrier,
+                      f"v(x{index}.xrx.env)": 0.33 + step, f"v(x{index}.xrx.ref)": np.full_like(time, 0.33)})
+    write_waves(tmp_path / "detector.txt", waves)
+    result, runs = parameters.detector(tmp_path, "", "", gain_db)
+    assert result["conversion_square"] == pytest.approx(square, rel=0.02)
+    assert result["conversion_cube"] == pytest.approx(cube, rel=0.05)
+    assert result["tau_charge"] == pytest.approx(15e-6, rel=0.03)
+    assert result["tau_discharge"] == pytest.approx(25e-6, rel=0.03)
+    assert result["ref_level"] == pytest.approx(0.33)
+    assert runs["inputs"][3] == pytest.approx(3e-3, rel=0.01)
+
+
+def test_detector_fit_missing_column(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters, "run", lambda *arguments, **options: "")
+    time = np.arange(0, 0.9e-3, 1e-6)
+    write_waves(tmp_path / "detector.txt", {"time": time, "v(field)": np.zeros_like(time)})
+    with pytest.raises(FitError):
+        parameters.detector(tmp_path, "", "", 29.0)
+
+
+def synthetic_slicer(delta=5e-3, k=0.18, offset=-0.3e-3, tau=2.1e-3, step=15e-3, release=65.0, charge=2.5e3,
+                     peak_offset=1.5e-3, rise_delay=20e-6, fall_delay=38e-6, vdd=1.8):
+    dt = 1e-6
+    time = np.arange(0, 15e-3, dt)
+    points = [(0, -24e-3), (0.5e-3, -24e-3), (3.5e-3, 24e-3), (3.501e-3, 20e-3), (7e-3, 20e-3), (7.001e-3, 150e-3),
+              (7.2e-3, 150e-3), (7.201e-3, 60e-3), (8.2e-3, 60e-3), (8.3e-3, 0), (14e-3, 0), (14.001e-3, 20e-3),
+              (14.5e-3, 20e-3), (14.501e-3, 0), (15e-3, 0)]
+    env = np.interp(time, *zip(*points))
+    average, peak, raw = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    average[0], peak[0] = offset + k * env[0], env[0] - peak_offset
+    for i in range(1, len(time)):
+        average[i] = average[i - 1] + dt * (k * env[i] + offset - average[i - 1]) / tau
+        target = env[i] - peak_offset
+        # the release speeds up far above REF, as the transistor's diode does
+        falling = release * (1 + 5 * (peak[i - 1] > 40e-3))
+        peak[i] = min(peak[i - 1] + charge * dt, target) if target > peak[i - 1] else peak[i - 1] - falling * dt
+        raw[i] = env[i] > average[i] + delta and env[i] > peak[i] + peak_offset - step
+    edges = np.nonzero(np.diff(raw))[0] + 1
+    shifted = [time[i] + (rise_delay if raw[i] else fall_delay) for i in edges]
+    slice_out = np.zeros_like(time)
+    for i, when in zip(edges, shifted):
+        slice_out = np.where(time >= when, vdd * raw[i], slice_out)
+    reference = np.full_like(time, 0.28)
+    return {"time": time, "v(vdda)": np.full_like(time, vdd), "v(slice)": slice_out, "v(env)": reference + env,
+            "v(ref)": reference, "v(xslicer.avg)": reference + average, "v(xslicer.peak)": reference + peak}
+
+
+def test_slicer_fit_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters, "run", lambda *arguments, **options: "")
+    write_waves(tmp_path / "slicer.txt", synthetic_slicer())
+    result = parameters.slicer(tmp_path, "", "")
+    assert result["delta"] == pytest.approx(5e-3, abs=0.4e-3)
+    assert result["k"] == pytest.approx(0.18, rel=0.03)
+    assert result["average_offset"] == pytest.approx(-0.3e-3, abs=0.1e-3)
+    assert result["tau_average"] == pytest.approx(2.1e-3, rel=0.03)
+    assert result["cut_step"] == pytest.approx(15e-3, abs=1.5e-3)
+    assert result["release_rate"] == pytest.approx(65.0, rel=0.03)
+    assert result["charge_rate"] == pytest.approx(2.5e3, rel=0.03)
+    assert result["tau_rise"] == pytest.approx(20e-6 / math.log(2), rel=0.1)
+    assert result["tau_fall"] == pytest.approx(38e-6 / math.log(2), rel=0.1)
+
+
+def test_slicer_fit_no_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters, "run", lambda *arguments, **options: "")
+    write_waves(tmp_path / "slicer.txt", synthetic_slicer(delta=40e-3))
+    with pytest.raises(FitError):
+        parameters.slicer(tmp_path, "", "")
