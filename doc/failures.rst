@@ -202,3 +202,23 @@ With the resistor replica scaled to the 0.42/0.5 resistor geometry (16 replicas)
 Sizing script outside its table
 -------------------------------
 size_carrier_amp.py stopped on L = 0.25 um, which lies outside the swept gm/ID tables. It now reads the slope at L = 0.5 um at the same W/L and says so.
+
+Model conversion fitted to the mid-band gain
+--------------------------------------------
+The first detector fit scaled the input amplitudes by the amplifier model's mid-band gain (30.7 dB at tt) in place of its gain at 125 kHz (29.5 dB). The model then fed the detector 1.2 dB less carrier than the fit assumed, and ENV - REF came out 20 % low at 3 mV (15.0 against 18.8 mV on the transistors, model bench at tt). The fit now uses the model's gain at the carrier, and the model lies within 6 % of the transistors from 0.5 to 6 mV.
+
+Square-law conversion too shallow
+---------------------------------
+A conversion of the form g (sqrt(a0^2 + a^2) - a0) cannot rise faster than the square of the amplitude, but the transistor ENV - REF rises as the amplitude to the power 2.1 to 2.3 between 1 and 4 mV, because the amplifier's output expands at large signal. The fit ran to the pure square law and missed the 0.5 mV step by 28 %. The conversion is now a polynomial from the square term to the fourth, fitted on the relative error, with its tangent above the largest fitted amplitude.
+
+Model detector stopped the transient
+------------------------------------
+The detector model first switched its time constant, the factor of ddt(V(level)), between the charge and discharge values. With input noise the switch toggled every few steps and ngspice stopped with "Timestep too small" on the model's implicit equation at 1.16 ms. The model now switches the rate (V(level) - target)/tau and keeps ddt(V(level)) with a constant factor, and the slicer's output lag is written the same way.
+
+Co-simulation library path in the model decks
+---------------------------------------------
+benches/correlator.spice names its libraries under $ROOT, which only sign-off's own decks expand. The model's own decks included it as it is, d_cosim printed "failed to load simulation binary" and ngspice ran on with WAKE low. The model decks now take the file with the project's path written in, and a deck run fails when its log holds that message.
+
+Tail cut measured during a fall
+-------------------------------
+The slicer fit first read the tail cut's step as ENV fell at 0.25 mV/us from 150 mV. At ff_070C_1v98 the held peak released as fast as ENV fell, the cut never acted, and the fit returned 6.6 mV from the comparator's own fall. ENV now drops to 60 mV and stays, the cut holds SLICE low until the peak has released to within its step, and the step is read one comparator delay before SLICE rises (17 to 18 mV at the three corners).
