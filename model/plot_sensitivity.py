@@ -44,7 +44,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
     parser.add_argument("png")
-    parser.add_argument("--title", default="model_sensitivity at tt_027C_1v80 on the model, fitted to the extracted amplifier and schematic blocks")
+    parser.add_argument("--title", default="model_sensitivity, tt_027C_1v80, model\nfitted to the extracted amplifier and the schematic blocks")
     arguments = parser.parse_args()
     try:
         plot(read(arguments.table), arguments.png, arguments.title)
