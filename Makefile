@@ -3,7 +3,8 @@ PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
-.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean
+.PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean \
+	gain-plot sensitivity-chain span current supply-steps powerup-start device-area
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
 CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset slicer_delay chain_idle chain_3mv chain_300mv
@@ -76,6 +77,48 @@ caps: setup all
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/carrier_amp.gds doc/carrier_amp_layout.png
+
+# datasheet runs, outside CI
+
+# gain against frequency in both ranges, extracted amplifier
+gain-plot: setup all
+	signoff sim datasheet/datasheet.toml amp_sweep --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/gain
+	$(PYTHON) doc/plot_gain.py build/gain/spec/amp_sweep doc/gain.png --corners $(CORNERS)
+
+# lowest peak that wakes, high range
+sensitivity-chain: setup all
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNERS) --at peak=1m,1.5m,2m,2.5m --samples 0 \
+		-j $(JOBS) --out build/sensitivity
+
+# input span of each range, with T_up and T_tail
+span: setup all
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNERS) --at peak=3m,10m,30m,100m --samples 0 \
+		-j $(JOBS) --out build/span_high
+	signoff sim signoff/wake.toml chain_300mv --corner $(CORNERS) --at peak=20m,30m,100m,300m --samples 0 \
+		-j $(JOBS) --out build/span_low
+
+# idle analog current at the three corners and the crossings
+current: setup all
+	signoff sim crossings/crossings.toml chain_idle --corner $(CORNERS),$(CROSSINGS) --samples 0 \
+		-j $(JOBS) --out build/current
+
+# idle VDDA steps inside the supply range, 1 us edges; the first step goes toward mid-range
+supply-steps: setup all
+	signoff sim signoff/wake.toml supply_step --corner tt_027C_1v80 --at step=100m,180m,-100m,-180m \
+		-j $(JOBS) --out build/supply_steps_tt
+	signoff sim signoff/wake.toml supply_step --corner ss_000C_1v62 --at step=100m,200m,360m \
+		-j $(JOBS) --out build/supply_steps_ss
+	signoff sim signoff/wake.toml supply_step --corner ff_070C_1v98 --at step=-100m,-200m,-360m \
+		-j $(JOBS) --out build/supply_steps_ff
+
+# word moved closer to the supply ramp, IREF with the supplies and 1 ms late
+powerup-start: setup all
+	signoff sim signoff/wake.toml chain_powerup chain_iref_late --corner $(CORNER) --at start=1m,1.5m,2m,2.5m \
+		--samples 0 -j $(JOBS) --out build/powerup_start
+
+# device area of the blocks not yet drawn
+device-area: setup
+	$(PYTHON) doc/device_area.py cells/bias.spice cells/envelope_detector.spice cells/slicer.spice
 
 clean:
 	rm -rf build
