@@ -4,7 +4,7 @@ export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
 .PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot clean \
-	gain-plot sensitivity-chain span current supply-steps powerup-start device-area
+	gain-plot noise sensitivity-chain span span-high span-low span-beyond span-beyond-high span-beyond-low current supply-steps supply-steps-tt supply-steps-ss supply-steps-ff powerup-start device-area
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
 CROSSINGS := ss_000C_1v98,ff_070C_1v62,ss_000C_1v62_pl,ff_070C_1v98_ph
 CROSSING_BENCHES := amp_ac amp_noise det_env slicer_offset slicer_delay chain_idle chain_3mv chain_300mv
@@ -85,36 +85,65 @@ gain-plot: setup all
 	signoff sim datasheet/datasheet.toml amp_sweep --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/gain
 	$(PYTHON) doc/plot_gain.py build/gain/spec/amp_sweep doc/gain.png --corners $(CORNERS)
 
+# input-referred noise at 125 kHz on the extracted and on the schematic amplifier
+noise: setup all
+	signoff sim signoff/wake.toml amp_noise --corner $(CORNERS) -j $(JOBS) --out build/noise
+	signoff sim signoff/wake.toml amp_noise --corner $(CORNERS) --schematic -j $(JOBS) --out build/noise_schematic
+
 # lowest peak that wakes, high range
 sensitivity-chain: setup all
-	signoff sim signoff/wake.toml chain_3mv --corner $(CORNERS) --at peak=1m,1.5m,2m,2.5m --samples 0 \
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNERS) --at peak=1m,1.25m,1.5m,1.75m,2m,2.5m --samples 0 \
 		-j $(JOBS) --out build/sensitivity
 
 # input span of each range, with T_up and T_tail
-span: setup all
+# signoff sim ends non-zero where a wake row misses at a swept peak, so the ranges are separate targets
+span: span-high span-low
+
+span-high: setup all
 	signoff sim signoff/wake.toml chain_3mv --corner $(CORNERS) --at peak=3m,10m,30m,100m --samples 0 \
 		-j $(JOBS) --out build/span_high
+
+span-low: setup all
 	signoff sim signoff/wake.toml chain_300mv --corner $(CORNERS) --at peak=20m,30m,100m,300m --samples 0 \
 		-j $(JOBS) --out build/span_low
 
-# idle analog current at the three corners and the crossings
+# peaks past each span: the high range above 100 mV, the low range under 20 mV
+span-beyond: span-beyond-high span-beyond-low
+
+span-beyond-high: setup all
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNERS) --at peak=200m,300m --samples 0 \
+		-j $(JOBS) --out build/span_beyond_high
+
+span-beyond-low: setup all
+	signoff sim signoff/wake.toml chain_300mv --corner $(CORNERS) --at peak=10m,15m --samples 0 \
+		-j $(JOBS) --out build/span_beyond_low
+
+# idle analog current, high range at the three corners and the crossings, low range at the three corners
 current: setup all
 	signoff sim crossings/crossings.toml chain_idle --corner $(CORNERS),$(CROSSINGS) --samples 0 \
 		-j $(JOBS) --out build/current
+	signoff sim datasheet/datasheet.toml chain_idle_low --corner $(CORNERS) --samples 0 \
+		-j $(JOBS) --out build/current_low
 
-# idle VDDA steps inside the supply range, 1 us edges; the first step goes toward mid-range
-supply-steps: setup all
+# idle VDDA steps inside the supply range, 1 us edges, one target a corner
+supply-steps: supply-steps-tt supply-steps-ss supply-steps-ff
+
+supply-steps-tt: setup all
 	signoff sim signoff/wake.toml supply_step --corner tt_027C_1v80 --at step=100m,180m,-100m,-180m \
 		-j $(JOBS) --out build/supply_steps_tt
+
+supply-steps-ss: setup all
 	signoff sim signoff/wake.toml supply_step --corner ss_000C_1v62 --at step=100m,200m,360m \
 		-j $(JOBS) --out build/supply_steps_ss
+
+supply-steps-ff: setup all
 	signoff sim signoff/wake.toml supply_step --corner ff_070C_1v98 --at step=-100m,-200m,-360m \
 		-j $(JOBS) --out build/supply_steps_ff
 
-# word moved closer to the supply ramp, IREF with the supplies and 1 ms late
+# word moved closer to the supply ramp, IREF with the supplies and 1 ms late, one corner a run
 powerup-start: setup all
-	signoff sim signoff/wake.toml chain_powerup chain_iref_late --corner $(CORNER) --at start=1m,1.5m,2m,2.5m \
-		--samples 0 -j $(JOBS) --out build/powerup_start
+	signoff sim signoff/wake.toml chain_powerup chain_iref_late --corner $(CORNER) --at start=0.5m,1m,1.5m,2m \
+		--samples 0 -j $(JOBS) --out build/powerup_start_$(CORNER)
 
 # device area of the blocks not yet drawn
 device-area: setup
