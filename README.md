@@ -62,8 +62,29 @@ signoff/carrier_amp.toml ends SIGNOFF PASS, with amp_gain_high met on the drawn 
 
 Each wake count is the one farthest from one among four correlators clocked a quarter clock period apart from the same SLICE, so every sampling phase is covered.
 Every chain bench loads the DATA pin with 1 pF.
-The two ranges overlap in input span.
-At tt_027C_1v80 the high range woke once at every phase from 3 to 100 mV peak and the low range from 20 to 300 mV, from the chain_20mv_high and chain_20mv_low benches swept with `--at peak=...` on the schematic before the amplifier was drawn. That sweep has not been rerun on the present circuit, whose rows at 3, 20 and 300 mV are in the tables above.
+
+## Datasheet
+
+doc/datasheet.rst is the reference for a user of the IP: pins, operating conditions, both ranges, current, noise, sensitivity, the correlator's rules, power-up, supply steps, the DATA pin and area.
+Its figures beyond the rows above come from make targets outside CI, with nominal devices, on the extracted carrier amplifier and the other blocks as schematics unless a row says otherwise. The main ones are below.
+
+| Figure | tt | ss | ff | Run |
+| --- | --- | --- | --- | --- |
+| sensitivity: lowest peak that wakes, high range | 1.75 mV | 1.5 mV | 2.0 mV | make sensitivity-chain (chain_3mv) |
+| input span, high range: wakes once at every phase | 3 to 200 mV | 3 to 200 mV | 3 to 300 mV | make span-high, make -k span-beyond (chain_3mv) |
+| input span, low range: wakes once at every phase | 20 to 300 mV | 15 to 300 mV | 20 to 300 mV | make span-low, make -k span-beyond (chain_300mv) |
+| T_up at 3 mV, high range | 87 us | 78 us | 103 us | make span-high (chain_3mv) |
+| T_tail at 300 mV, low range | 114 us | 119 us | 105 us | make span-low (chain_300mv) |
+| gain at 125 kHz, low range | 9.63 dB | 10.78 dB | 8.32 dB | make gain-plot (amp_sweep) |
+| upper -3 dB frequency, high range | 181 kHz | 182 kHz | 171 kHz | make gain-plot (amp_sweep) |
+| input-referred noise, schematic amplifier | 247 nV/rtHz | 224 nV/rtHz | 285 nV/rtHz | make noise (amp_noise) |
+| analog current, idle, high range | 0.426 uA | 0.424 uA | 0.458 uA | make current (chain_idle) |
+| analog current, idle, low range | 0.618 uA | 0.615 uA | 0.650 uA | make current (chain_idle_low) |
+| idle VDDA steps run with no DATA edge, 1 us edges | +-180 mV | +360 mV | -360 mV | make supply-steps (supply_step) |
+| earliest word start that wakes after the supplies ramp, IREF with them (0.5 to 2 ms run) | 0.5 ms | 0.5 ms | 0.5 ms | make powerup-start (chain_powerup) |
+| the same with IREF 1 ms late | 1.5 ms | 1.0 ms | 1.5 ms | make powerup-start (chain_iref_late) |
+
+The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and slicer hold 14,407 um2 of device area together (`make device-area`), most of it MIM capacitors.
 
 ## Blocks and pins
 
@@ -110,6 +131,12 @@ make test    # the tests (pytest)
 `make layout` draws the carrier amplifier into build/layout/carrier_amp.gds, `make caps` extracts it and prints the capacitance of the stage outputs, and `make layout-plot` redraws doc/carrier_amp_layout.png with the KLayout Python module (`$PYTHON_EXE`).
 `make tables` sweeps the gm/ID tables into build/gmid/, from which the scripts in sizing/ give the device sizes.
 
+The datasheet's runs are make targets outside CI, and several run benches of datasheet/datasheet.toml, which includes signoff/wake.toml and adds benches that no row needs.
+`make gain-plot` sweeps the gain from 1 kHz to 10 MHz in both ranges and redraws doc/gain.png, `make noise` runs amp_noise on the extracted and on the schematic amplifier, and `make current` takes the idle current at the three corners and the crossings, and in low range.
+`make sensitivity-chain` sweeps chain_3mv from 1 to 2.5 mV, `make span-high`, `make span-low` and `make -k span-beyond` sweep both ranges over and past their spans, `make supply-steps` steps VDDA while idle, and `make powerup-start` moves the word closer to power-up at one corner (`CORNER=...`).
+signoff sim ends with a non-zero status whenever a row misses at a swept point, which the sensitivity, span-beyond and power-up sweeps do by design.
+`make device-area` sums the device area of the blocks that are not drawn yet.
+
 ## Layout
 
 The carrier amplifier is drawn by layout/carrier_amp.py, a gdstk script that reads the device list of cells/gen_carrier_amp.py, so the netlist and the layout carry the same devices and nets.
@@ -135,7 +162,9 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Documents
 
+- doc/datasheet.rst: the reference manual for a user of the IP, with the run behind every figure.
 - doc/design_review.rst: the review's failing cases, their fixes and the runs that show them, with the headroom table.
 - doc/chain_3mv.png: DATA and the four WAKE outputs of chain_3mv at tt_027C_1v80 (extracted amplifier, other blocks schematic), made by `make wake`.
 - doc/carrier_amp_layout.png: the drawn carrier amplifier, made by `make layout-plot`.
+- doc/gain.png: gain against frequency in both ranges at the three corners (extracted amplifier), made by `make gain-plot` with doc/plot_gain.py.
 - doc/failures.rst: design failures met on the way, with cause and fix.
