@@ -197,8 +197,8 @@ The rest of the table comes from ``make gain-plot`` (bench amp_sweep, extracted)
      - 176 kHz
 
 Over 20 fixed-seed mismatch samples at tt_027C_1v80 the high-range gain at 125 kHz spans 28.21 to 31.33 dB (row gain_high_mismatch, amp_ac, extracted).
-The gain at 125 kHz lies about 1.9 dB under its largest value, because the stage-output poles sit near 180 kHz.
-The lower -3 dB frequency lies below the 1 kHz start of the sweep (the interstage coupling corner is near 400 Hz).
+The gain at 125 kHz lies about 1.9 dB under its largest value, because the upper -3 dB frequency of the two stage outputs together sits near 180 kHz.
+The lower -3 dB frequency lies below the 1 kHz start of the sweep, since the interstage coupling corner is 393, 366 and 424 Hz at tt, ss and ff (``make bleed``, schematic).
 Above about 1 MHz the response has a notch and then rises again, far from the carrier, where the coil's resonance attenuates any field.
 
 The high-range gain is set by the bleed ratio b of each stage, the fraction of the side current that the bleed source takes from the diode load.
@@ -522,7 +522,8 @@ DATA has no rising edge in any of these runs.
      - -100, -200 and -360 mV
      - 0
 
-The largest step run at each corner takes VDDA to the end of the supply range (1.62 or 1.98 V), so no idle step of up to 360 mV that stays inside the supply range gives a DATA edge at these corners.
+The largest step run at each corner reaches an end of the supply range (1.62 or 1.98 V), so the largest idle step with no DATA edge is the largest that the supply range allows, 180 mV each way at tt_027C_1v80 and 360 mV at the two extreme corners.
+Steps between the values in the table have not been run.
 The row supply_step_idle of ``signoff run signoff/wake.toml`` holds steps of 50 mV at the three corners.
 Steps with faster edges and steps during a word have not been run.
 
@@ -532,7 +533,8 @@ DATA pin
 DATA is rated for a load of 1 pF.
 Every chain bench loads the DATA pin with 1 pF and the correlator's input SLICE with 5 fF, so every wake figure in this datasheet includes that load.
 The buffer draws no static current.
-The correlator takes SLICE, so the pin load does not reach it. Loads above 1 pF have not been run.
+The correlator takes SLICE, so the pin load does not reach it.
+Loads above 1 pF have not been run.
 
 Area
 ----
