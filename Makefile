@@ -44,7 +44,7 @@ signoff: setup all
 
 # the chain at one corner, waking on the word, with a plot of DATA and WAKE
 wake: setup all
-	signoff sim signoff/wake.toml chain_3mv --corner $(CORNER) --out build/wake
+	signoff sim signoff/wake.toml chain_3mv --corner $(CORNER) --samples 0 --out build/wake
 	$(PYTHON) doc/plot_chain.py build/wake/spec/chain_3mv/$(CORNER)/chain.txt doc/chain_3mv.png
 
 # ringing tail in low range at three field strengths
