@@ -361,6 +361,42 @@ At the highest peak that missed, DATA rises in none of the word's five bursts, s
 Near the sensitivity T_up grows to 190 to 210 us, and the word still wakes because the tail shrinks with it.
 The specification's wake level of 3 mV lies 3.5 dB above the sensitivity at ff_070C_1v98, 4.7 dB at tt_027C_1v80 and 6.0 dB at ss_000C_1v62.
 
+Missed wakes with noise
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The Verilog-A model of the chain (Receiver model, below) carries the amplifier's input noise, which the transistor chain cannot in a transient.
+Its noise is a seeded random source in series with INP, a new Gaussian value every 0.5 us, sized from the density that .noise gives for the transistor amplifier at the same corner (244 nV/rtHz at tt_027C_1v80), so every figure here is an estimate from .noise.
+Words walk through the eight phases of one correlator's clock, and a word counts as found when WAKE rises 3 to 5 ms after its start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Words
+     - Result
+   * - model_wake of ``signoff run signoff/wake.toml``, 2 mV, tt_027C_1v80, model
+     - 1000
+     - 0 missed (0 %), 0 false wakes, against the stretch limit of 1 %
+   * - ``make sensitivity``, 1 and 1.5 mV, tt_027C_1v80, model
+     - 200 a point
+     - every word missed
+   * - ``make sensitivity``, 1.75 mV
+     - 200
+     - 3 missed (1.5 %)
+   * - ``make sensitivity``, 2, 2.5, 3 and 4 mV
+     - 200 a point
+     - 0 missed
+   * - ``make false-wakes``, noise alone for 10 s, tt_027C_1v80, model
+     -
+     - 0 false wakes
+
+.. figure:: sensitivity.png
+
+   Missed wakes against peak input on the model at tt_027C_1v80, 200 words a point (``make sensitivity``).
+
+With noise the model's threshold at tt_027C_1v80 lies near 1.75 mV, where the noiseless transistor chain also first wakes.
+The curve and the false-wake run were made once and are not rerun by CI.
+
 Analog supply current
 ---------------------
 
@@ -427,7 +463,8 @@ Referred to the coil's EMF the figure is about Q times lower, because the tank m
      - 285 nV/rtHz
      - 14.1 nV/rtHz
 
-ngspice devices are silent in a transient, so the wake and sensitivity figures of this datasheet carry no noise.
+ngspice devices are silent in a transient, so the wake and sensitivity figures of the transistor chain carry no noise.
+The missed-wake figures of the model (under Sensitivity) add the amplifier's input noise as a seeded random source, so they are an estimate from .noise.
 
 Correlator
 ----------
@@ -464,6 +501,33 @@ In chain_3mv at tt_027C_1v80 WAKE rises about 0.1 ms after the end of the word (
 
    Field envelope, DATA and the WAKE outputs of the four correlators for the word at 3 mV (chain_3mv, tt_027C_1v80, extracted, ``make wake``).
 
+The testbench tb/correlator_tb.sv (bench logic_bench, Icarus) compares WAKE with an independent reference model on every clock period.
+It sends the word at the four sampling phases and five offsets within a period each, clean, with every single chip error and with every pair of chip errors, from idle and from steady carrier, back to back with gaps of 0 to 4 chips, a second word on another phase during the hold-off, seeded random streams and a reset in mid-word.
+No word with two chip errors wakes, and the bench reports 0 failures over 5,968 cases.
+The reset test tb/correlator_reset_tb.sv (bench logic_reset, Icarus) starts every input at X and reports no unknown WAKE after reset.
+
+The correlator goes through the stock OpenROAD flow on sky130_fd_sc_hd (bench logic_flow, ``make flow``) with a 62.5 us clock, a derate of 5 % each way and input and output budgets of a fifth of the period.
+The kit has no Liberty at 1.62 or 1.98 V, so the flow times the slow corner at ss_100C_1v60 and the fast one at ff_n40C_1v95.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - worst setup slack
+     - 49,997.09 ns
+     - 49,998.74 ns
+   * - worst hold slack
+     - 0.590 ns
+     - 0.142 ns
+   * - power, OpenSTA default activity
+     - 1.85 uW (96 % leakage)
+     - 0.125 uW
+
+The routed correlator has 139 cells (69 flip-flops) and 2,462 um2 of cell area on a die of 74.3 x 74.3 um, with no routing, antenna, slew, capacitance or fanout violation.
+The setup slack is set by the input and output budgets, not by the logic.
+
 Power-up
 --------
 
@@ -498,6 +562,38 @@ At 0.4 ms after IREF (a start of 1.0 ms with IREF late) the word is missed at tt
 No correlator pulses WAKE before the word in any of these runs.
 DATA lies below a tenth of VDDD from the start of the ramp at tt_027C_1v80 and ss_000C_1v62, and from 27.8 us at ff_070C_1v98 (data_quiet_us of chain_measure.py).
 The rows powerup_wake, powerup_early, iref_late_wake and iref_late_early of ``signoff run signoff/wake.toml`` hold a word at 3 ms at the three corners, and the rows iref_drop_idle, iref_drop_wake and iref_drop_early hold a word 1 ms after a 1 ms loss of IREF.
+
+Receiver model
+--------------
+
+model/wake_chain.va describes the analog chain by its equations in Verilog-A, with no events, compiled by OpenVAF (``make model``).
+The carrier amplifier is a band-pass gain per range with its input noise density, the detector a fitted conversion from carrier amplitude to ENV - REF with its charge and discharge time constants, and the slicer REF + delta + k avg(ENV - REF) with a smooth comparator and the tail cut from the held peak.
+The correlator stays the RTL.
+The bench model of ``signoff run signoff/wake.toml`` fits every parameter at each corner from block simulations (the extracted amplifier, the other blocks as schematics) and compares the model's gain at 125 kHz with the transistors'.
+The detector and slicer are fitted in the high range only.
+doc/model.rst gives the equations, the fits and the parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_000C_1v62
+     - ff_070C_1v98
+   * - model gain at 125 kHz, high range
+     - 29.46 dB
+     - 30.33 dB
+     - 28.42 dB
+   * - model gain at 125 kHz, low range
+     - 9.81 dB
+     - 10.97 dB
+     - 8.49 dB
+   * - gain_error_db, worst of both ranges
+     - 0.33 dB
+     - 0.33 dB
+     - 0.33 dB
+
+The model reads 0.33 dB high in both ranges, because the transistor amplifier's gain droops by about 0.7 dB inside the band, which a band-pass of two corners cannot follow.
 
 Supply steps
 ------------

@@ -69,7 +69,7 @@ Figures are from ``signoff run signoff/wake.toml``, with the carrier amplifier e
      - A hold-off of 64 cycles blocked a word repeated right after the first.
      - moderate
      - A 16-cycle hold-off and a word that differs in three chips or more from each of its cyclic shifts.
-     - tests/test_correlator.py sends the word twice back to back through d_cosim and counts two wakes on each of the four instances, with one-error and two-error words.
+     - tests/test_correlator.py sends the word twice back to back through d_cosim and counts two wakes on each of the four instances, with one-error and two-error words. logic_bench (row logic_bench, 0 failures) sends words back to back with gaps of 0 to 4 chips and a second word on another sampling phase ending 1 to 23 clock edges after the first, which is swallowed up to 16 edges and wakes from 17.
    * - R12
      - A 0.5 pF coupling capacitor into about 30 fF of next input cost 0.5 dB an interface.
      - moderate
@@ -84,7 +84,7 @@ Figures are from ``signoff run signoff/wake.toml``, with the carrier amplifier e
      - The 1000-word model run took about 15 minutes on one core.
      - moderate
      - Eight decks of 125 words saving only DATA and WAKE, with seeded noise sized from .noise.
-     - Not built yet (the model).
+     - model_wake runs the 1000 words as eight decks of 125 side by side, with the model's parameters fitted at tt_027C_1v80 in the same bench. In a clean-clone CI run it took 805 s beside the other benches, and the whole CI run 33 minutes, before the detector fit was split into one deck a receiver. missed_wakes_2mv reads 0 % (row met, stretch).
 
 Headroom
 --------

@@ -21,7 +21,7 @@ The analog supply current in high range is 0.426 uA at tt_027C_1v80 (chain_idle,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wake.toml` with the bench named in the last column.
+Every figure below comes from `signoff run signoff/wake.toml` with the bench named in the last column, which ends SIGNOFF PASS.
 The carrier amplifier is simulated as extracted from its layout (capacitance only), and the bias block, detector and slicer as schematics with estimated wire loads.
 Corners are tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, and mismatch rows use fixed seeds at tt_027C_1v80.
 
@@ -36,8 +36,13 @@ Corners are tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, and mismatch rows use f
 | current: VDDA, high range, idle | 0.6 uA at most | 0.426 | | | chain_idle |
 | slicer_offset: sigma of 30 samples | 4 mV at most | 1.15 | | | slicer_offset |
 | gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 28.21 to 31.33 | 29.09 to 32.24 | 27.19 to 30.10 | amp_ac, missed (pending) |
-| model_agreement, model_gain_high, missed_wakes_2mv | | not built | | | model |
-| logic_bench, logic_reset, flow_* | | not built | | | correlator |
+| model_agreement: model gain against the transistors at 125 kHz, worst of both ranges | 1 dB at most | 0.33 | 0.33 | 0.33 | model (model) |
+| model_gain_high: model gain at 125 kHz, high range | 26 to 32 dB | 29.46 | 30.33 | 28.42 | model (model) |
+| missed_wakes_2mv (stretch): 1000 words at 2 mV with input noise | 1 % at most | 0 | | | model_wake (model) |
+| logic_bench: failed checks against the reference model | 0 | 0 | | | logic_bench (Icarus) |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | logic_reset (Icarus) |
+| flow_violations: routing, antenna and electrical violations | 0 | 0 | | | logic_flow (OpenROAD) |
+| flow_setup_slack, flow_hold_slack: worst of the slow and fast corners | 0 ns at least | 49,997, 0.142 | | | logic_flow (OpenROAD) |
 
 The project adds its own rows, from the design review.
 
@@ -57,7 +62,9 @@ The project adds its own rows, from the design review.
 | iref_drop_idle: DATA edges from a 1 ms loss of IREF until the word | 0 | 0 | 0 | 0 | chain_iref_drop |
 | iref_drop_wake, iref_drop_early: wakes for the word 1 ms after IREF returns, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_drop |
 
-The planted faults fault_bleed_unit (the stage-1 bleed cascode of one side left off its output, gain_high 23.3 dB at ff) and fault_slicer (the slicer input pair at a tenth of its size, sigma 8.50 mV) are caught, and so is the layout fault of signoff/carrier_amp.toml, which LVS refuses.
+The model rows compare the Verilog-A model, fitted at each corner to the extracted amplifier and the schematic bias block, detector and slicer, with the transistors. The logic rows run at one corner, since no analog corner bears on them, and the flow times the correlator at ss_100C_1v60 and ff_n40C_1v95, the kit's Liberty corners nearest the supply range.
+
+Five planted faults are caught. fault_bleed_unit (the stage-1 bleed cascode of one side left off its output) moves gain_high to 23.3 dB at ff, and fault_bleed_model, the same patch, moves the model's model_gain_high to 24.2 dB at ff. fault_slicer (the slicer input pair at a tenth of its size) gives a sigma of 8.50 mV, fault_correlator (the history fed from the first synchroniser flop) gives 5,017 failed checks in logic_bench, and the layout fault of signoff/carrier_amp.toml is refused by LVS.
 signoff/carrier_amp.toml ends SIGNOFF PASS, with amp_gain_high met on the drawn amplifier alone.
 
 Each wake count is the one farthest from one among four correlators clocked a quarter clock period apart from the same SLICE, so every sampling phase is covered.
@@ -96,6 +103,7 @@ The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and s
 | slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up or returns, and the DATA pin buffer |
 | wake_rx | cells/wake_rx.spice | the analog top level, which only connects the four blocks |
 | correlator | rtl/correlator.sv | two-flop synchroniser on SLICE, 61-sample history, one-error match of the word 0011 0101 0110 1100, 16-cycle hold-off |
+| model | model/wake_chain.va, model/wake_rx_model.spice | Verilog-A model of the amplifier, detector and slicer, with parameters fitted at each corner by model/model_bench.py |
 
 | Pin | Direction | Function |
 | --- | --- | --- |
@@ -113,7 +121,7 @@ The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and s
 
 ## Running it
 
-The machine needs ngspice 45, Verilator, g++, make, Python 3 and the SKY130 PDK under `$PDK_ROOT`.
+The machine needs ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, g++, make, Python 3 and the SKY130 PDK under `$PDK_ROOT`.
 The project also needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -130,6 +138,9 @@ make test    # the tests (pytest)
 `make bleed` prints the bleed ratios, the amplifier current and the coupling corners, which read devices by name on the schematic.
 `make layout` draws the carrier amplifier into build/layout/carrier_amp.gds, `make caps` extracts it and prints the capacitance of the stage outputs, and `make layout-plot` redraws doc/carrier_amp_layout.png with the KLayout Python module (`$PYTHON_EXE`).
 `make tables` sweeps the gm/ID tables into build/gmid/, from which the scripts in sizing/ give the device sizes.
+`make model` compiles the Verilog-A model into build/model/wake_chain.osdi (part of `make all`).
+`make logic` runs the correlator's testbench and reset test in Icarus, and `make flow` takes the correlator through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow.
+`make sensitivity` sends 200 words at each peak from 1 to 4 mV through the model with input noise and redraws doc/sensitivity.png, and `make false-wakes` runs 10 s of noise alone through it (model/records.toml, outside CI, JOBS decks at once).
 
 The datasheet's runs are make targets outside CI, and several run benches of datasheet/datasheet.toml, which includes signoff/wake.toml and adds benches that no row needs.
 `make gain-plot` sweeps the gain from 1 kHz to 10 MHz in both ranges and redraws doc/gain.png, `make noise` runs amp_noise on the extracted and on the schematic amplifier, and `make current` takes the idle current at the three corners and the crossings, and in low range.
@@ -167,4 +178,6 @@ Rows that are not met yet, and parts of the specification that are not built yet
 - doc/chain_3mv.png: DATA and the four WAKE outputs of chain_3mv at tt_027C_1v80 (extracted amplifier, other blocks schematic), made by `make wake`.
 - doc/carrier_amp_layout.png: the drawn carrier amplifier, made by `make layout-plot`.
 - doc/gain.png: gain against frequency in both ranges at the three corners (extracted amplifier), made by `make gain-plot` with doc/plot_gain.py.
+- doc/model.rst: the Verilog-A model's equations, its fits, its parameters at the three corners and its wake records.
+- doc/sensitivity.png: missed wakes against peak input on the model at tt_027C_1v80, made by `make sensitivity` with model/plot_sensitivity.py.
 - doc/failures.rst: design failures met on the way, with cause and fix.
