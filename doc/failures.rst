@@ -246,3 +246,7 @@ benches/correlator.spice names its libraries under $ROOT, which only sign-off's 
 Tail cut measured during a fall
 -------------------------------
 The slicer fit first read the tail cut's step as ENV fell at 0.25 mV/us from 150 mV. At ff_070C_1v98 the held peak released as fast as ENV fell, the cut never acted, and the fit returned 6.6 mV from the comparator's own fall. ENV now drops to 60 mV and stays, the cut holds SLICE low until the peak has released to within its step, and the step is read one comparator delay before SLICE rises (17 to 18 mV at the three corners).
+
+Model wake deck stalled in d_cosim
+----------------------------------
+With the detector fitted from six decks of one receiver each, in place of one deck holding all six, the fitted parameters moved by under 1 % and one of the eight model_wake decks stopped advancing at 0.28490625 s, a falling edge of the correlator clock. ngspice called the co-simulation again and again at the clock's breakpoint while the co-simulation stood one rounding step later, and the log filled with "XSPICE time is behind vtime" until the bench's time-out. The detector is fitted from one deck again, with which every deck runs to its end at the three corners and in model_wake. The split would have cut the model bench from about 3 minutes to 30 s a corner, and it stays out until the stall is understood, because any change to the fitted parameters or the noise seeds can move a deck onto such a tie.

@@ -21,7 +21,7 @@ Blocks
      - model/decks/amp.sp: an .ac sweep from 100 Hz to 10 MHz in both ranges, loaded by the detector, fitted in dB by least squares from 200 Hz to 700 kHz. Above 700 kHz feed-through past the stages sets the response. A .noise at 125 kHz gives the density referred to INP - INN, as amp_noise gives it.
    * - envelope_detector_model
      - The carrier amplitude is pi/2 times the mean rectified input, through two poles of 3 us. ENV - REF follows a polynomial of the amplitude (square, cube and fourth terms, with its tangent above the largest fitted amplitude) with separate charge and discharge time constants. REF is a fixed level.
-     - model/decks/detector.sp: six receivers on transistors, one a deck and run side by side, each driven behind the coil's winding resistance with a 0.3 ms burst at 0.5, 1, 2, 3, 4 and 6 mV, in high range. The amplitude axis is the input amplitude times the amplifier model's gain at 125 kHz, so the conversion also holds the expansion of the transistor amplifier at large signal, and the amplifier model stays linear. The time constants are the mean of the 10 to 90 % times, over ln 9, of the 2, 3 and 4 mV bursts.
+     - model/decks/detector.sp: six receivers on transistors, each driven behind the coil's winding resistance with a 0.3 ms burst at 0.5, 1, 2, 3, 4 and 6 mV, in high range. The amplitude axis is the input amplitude times the amplifier model's gain at 125 kHz, so the conversion also holds the expansion of the transistor amplifier at large signal, and the amplifier model stays linear. The time constants are the mean of the 10 to 90 % times, over ln 9, of the 2, 3 and 4 mV bursts.
    * - slicer_model
      - VTH = REF + delta + AVG, where AVG settles to k (ENV - REF) plus an offset with the averaging time constant. A held peak charges at a limited rate and releases at a constant rate. SLICE is the product of two smooth steps, ENV above VTH and ENV above the peak less the cut step, through an output lag with its own rise and fall time constants.
      - model/decks/slicer.sp: the slicer on its bias block with the detector loads, ENV driven through 7 MOhm. A slow ramp gives delta against AVG and the width of the decision. A 20 mV hold and a rest at REF give k, the offset and the time constant by least squares. A 150 mV step gives the peak's charge rate, a drop to 60 mV gives the cut step, the rest gives the release rate between 30 and 5 mV, and a 20 mV pulse gives the delays.
@@ -84,13 +84,13 @@ From ``signoff sim signoff/wake.toml model`` at the three corners (model, fitted
      - 0.24
      - 0.23
    * - ENV - REF at 3 mV, model against transistors (mV)
-     - 18.7, 18.8
-     - 25.8, 26.0
-     - 11.8, 11.9
+     - 18.8, 18.8
+     - 26.0, 26.0
+     - 11.9, 11.9
    * - worst error of the detector conversion over 0.5 to 6 mV (%)
-     - 6.2
-     - 6.3
-     - 6.6
+     - 5.5
+     - 5.4
+     - 3.7
 
 The gain error is the same at every corner because the transistor amplifier's gain droops by about 0.7 dB between 3 and 56 kHz, well inside the band (model/decks/amp.sp at tt_027C_1v80), which a band-pass of two corners cannot follow, so the fit leaves the model about 0.33 dB high at 125 kHz.
 
@@ -117,9 +117,9 @@ Under the planted fault fault_bleed_model (the stage-1 bleed cascode of side P l
      - 221
      - 281
    * - detector charge, discharge time constant (us)
-     - 15.6, 22.5
-     - 15.0, 24.2
-     - 16.7, 21.2
+     - 15.5, 22.3
+     - 14.9, 24.1
+     - 16.6, 20.9
    * - slicer delta against AVG (mV)
      - 5.14
      - 5.42
@@ -220,4 +220,3 @@ Both take JOBS decks at once (3 by default).
 The model misses every word at 1.5 mV, 3 of 200 at 1.75 mV and none from 2 mV up, so at typical its threshold lies near 1.75 mV, about 4.6 dB below the 3 mV at which the transistor chain must wake (the row wake_3mv).
 ENV - REF on the model is 1.8 mV at 1 mV and 7.8 mV at 2 mV (model bench at tt_027C_1v80), either side of the slicer's 5.1 mV delta.
 These records were made once and are not rerun by CI.
-They were made while the detector deck still held all six receivers in one run, whose fit put the conversion within 5.5 % in place of 6.2 % at tt_027C_1v80, with the same amplifier and slicer parameters.
