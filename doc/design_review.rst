@@ -84,7 +84,7 @@ Figures are from ``signoff run signoff/wake.toml``, with the carrier amplifier e
      - The 1000-word model run took about 15 minutes on one core.
      - moderate
      - Eight decks of 125 words saving only DATA and WAKE, with seeded noise sized from .noise.
-     - model_wake runs the 1000 words as eight decks of 125 side by side, with the model's parameters fitted at tt_027C_1v80 in the same bench. In a clean-clone CI run it took 805 s beside the other benches, and the whole CI run took 33 minutes. missed_wakes_2mv reads 0 % (row met, stretch).
+     - model_wake runs the 1000 words as eight decks of 125 side by side, with the model's parameters fitted at tt_027C_1v80 in the same bench. In a clean-clone CI run it took 779 s beside the other benches, and the whole CI run took 31 minutes, of which the model bench's rerun under fault_bleed_model took about 7. missed_wakes_2mv reads 0 % (row met, stretch).
 
 Headroom
 --------
