@@ -1,10 +1,6 @@
 * bourn-wake bias distribution
 .subckt bias VDDA VSS IREF RANGE VCM IAMP IDET IRES ISLC IDLT
 
-* range inverter
-XMI1 RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only, no static current
-XMI2 RANGE_B RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for a centred trip point
-
 * nmos master, self-cascode, 20 nA from IREF
 * unit of 5 nA: a 0.5/8 bottom in triode under a 2/2 top in saturation, density ratio 16, so the
 * bottom drain sits about UT ln 17 (75 mV) up and an output complies down to about 0.2 V.
@@ -32,8 +28,8 @@ XMP2T IDET PG PS2 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMP2B PS2 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3S IDET RANGE PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-range switch
 XMP3T PD3 PG PS3 VDDA sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 $ 45 nA more in low range
-XMP3B PS3 PG VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
-XMP3D VSS RANGE_B PD3 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch, keeps PD3 off the supply in high range
+XMP3B PS3 PG PE3 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
+XMP3E PE3 RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, the stack draws nothing in high range
 * IRES is one long device with the unit's weak-inversion W/L (the bottom's 1/8 less the top's
 * share, 17/16 of 8 um). Its output sits under three stacked nfet VGS in the detector, and at
 * ss, 0 C, 1.62 V that leaves too little for a self-cascode's triode drop as well.
@@ -50,11 +46,11 @@ XMV2A VM1 VM1 VM2 VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XMV2B VM2 VM1 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, the models end at L = 20
 
 * estimated wire loads, removed once drawn
-CW1 RANGE_B VSS 2f
 CW2 PG VSS 5f
 CW3 NS0 VSS 1f
 CW4 PS0 VSS 1f
 CW5 VM1 VSS 1f
 CW6 PD3 VSS 1f
+CW8 PE3 VSS 1f
 CW7 VM2 VSS 1f
 .ends bias
