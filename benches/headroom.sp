@@ -45,7 +45,7 @@ foreach range high low
   end
 
   * pmos current sources and cascodes
-  foreach device xbias.xmp1t xbias.xmp2t xbias.xmp3t xbias.xmp4 xbias.xmp5t xamp.xmp0_01a
+  foreach device xbias.xmp1t xbias.xmp2t xbias.xmp4 xbias.xmp5t xamp.xmp0_01a
   + xamp.xmp0_02a xamp.xmp0_03a xamp.xmp0_04a xamp.xmp0_05a xamp.xmp0_06a xamp.xmp0_07a xamp.xmp0_08a
   + xamp.xmc1p xamp.xmb1pa_01a xamp.xmb1pa_02a xamp.xmb1pa_03a xamp.xmb1pb_01a xamp.xmb1pb_02a
   + xamp.xmb1pb_03a xamp.xmb1pb_04a xamp.xmb1pb_05a xamp.xmb1pb_06a xamp.xmb1pb_07a xamp.xmb1pb_08a
@@ -63,6 +63,13 @@ foreach range high low
     let vds = @m.xrx.{$device}.msky130_fd_pr__pfet_01v8[vds]
     let vdsat = @m.xrx.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
     echo $range pfet $device $&vds $&vdsat $&kt >> saturation.txt
+  end
+
+  * the low-range detector current, switched off at its source in high range
+  if pass > 0
+    let vds = @m.xrx.xbias.xmp3t.msky130_fd_pr__pfet_01v8[vds]
+    let vdsat = @m.xrx.xbias.xmp3t.msky130_fd_pr__pfet_01v8[vdsat]
+    echo $range pfet xbias.xmp3t $&vds $&vdsat $&kt >> saturation.txt
   end
 
   * levels that set the headroom

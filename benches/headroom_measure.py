@@ -49,8 +49,10 @@ def saturation_voltage(vdsat, thermal):
     return max(vdsat, WEAK_INVERSION_FLOOR * thermal)
 
 
-def margins(rows):
-    """Margin in volts of every device in each range, and the smallest with its device."""
+def margins(rows, low_only=()):
+    """Margin in volts of every device in each range, and the smallest with its device.
+
+    Devices in low_only carry current in the low range alone and must be listed there only."""
     found = {level: {} for level in RANGES}
     for level, device, vds, vdsat, thermal in rows:
         if device in found[level]:
@@ -59,7 +61,10 @@ def margins(rows):
     for level in RANGES:
         if not found[level]:
             raise MeasureError(f"no device in {level} range")
-    if set(found["high"]) != set(found["low"]):
+    low_only = set(low_only)
+    if low_only & set(found["high"]) or not low_only <= set(found["low"]):
+        raise MeasureError("a low-range device is missing from the low range or listed in the high range")
+    if set(found["high"]) != set(found["low"]) - low_only:
         raise MeasureError("the two ranges list different devices")
     worst = {level: min(found[level].items(), key=lambda item: item[1]) for level in RANGES}
     return found, worst
@@ -83,10 +88,12 @@ def figure_name(device):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("points", nargs="?", help="default: saturation.txt in $SIGNOFF_DIR")
+    parser.add_argument("--low-only", default="", help="devices read in the low range alone, comma separated")
     arguments = parser.parse_args()
+    low_only = [device for device in arguments.low_only.split(",") if device]
     path = arguments.points or Path(os.environ.get("SIGNOFF_DIR", "."), "saturation.txt")
     try:
-        found, worst = margins(read(path))
+        found, worst = margins(read(path), low_only)
     except MeasureError as error:
         sys.exit(f"headroom_measure: {error}")
     for level in RANGES:

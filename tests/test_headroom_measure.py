@@ -112,3 +112,29 @@ def test_command_fails_without_input(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "headroom_measure.py"), str(tmp_path / "absent.txt")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_low_only_device(tmp_path):
+    rows = both([("nfet", "xamp.xmc1t", 0.30, 0.15, THERMAL)]) + [("low", "pfet", "xbias.xmp3t", 0.12, 0.04, THERMAL)]
+    found, worst = margins(read(write(tmp_path / "saturation.txt", rows)), ["xbias.xmp3t"])
+    assert found["low"]["xbias.xmp3t"] == pytest.approx(0.02)
+    assert worst["low"] == ("xbias.xmp3t", pytest.approx(0.02))
+    assert "xbias.xmp3t" not in found["high"]
+
+
+def test_low_only_device_in_high_range(tmp_path):
+    rows = both([("pfet", "xbias.xmp3t", 0.30, 0.04, THERMAL)])
+    with pytest.raises(MeasureError, match="low-range device"):
+        margins(read(write(tmp_path / "saturation.txt", rows)), ["xbias.xmp3t"])
+
+
+def test_low_only_device_missing(tmp_path):
+    rows = both([("nfet", "xamp.xmc1t", 0.30, 0.15, THERMAL)])
+    with pytest.raises(MeasureError, match="low-range device"):
+        margins(read(write(tmp_path / "saturation.txt", rows)), ["xbias.xmp3t"])
+
+
+def test_low_only_device_unlisted(tmp_path):
+    rows = both([("nfet", "xamp.xmc1t", 0.30, 0.15, THERMAL)]) + [("low", "pfet", "xbias.xmp3t", 0.12, 0.04, THERMAL)]
+    with pytest.raises(MeasureError, match="different devices"):
+        margins(read(write(tmp_path / "saturation.txt", rows)))
