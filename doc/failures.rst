@@ -250,3 +250,11 @@ The slicer fit first read the tail cut's step as ENV fell at 0.25 mV/us from 150
 Model wake deck stalled in d_cosim
 ----------------------------------
 With the detector fitted from six decks of one receiver each, in place of one deck holding all six, the fitted parameters moved by under 1 % and one of the eight model_wake decks stopped advancing at 0.28490625 s, a falling edge of the correlator clock. ngspice called the co-simulation again and again at the clock's breakpoint while the co-simulation stood one rounding step later, and the log filled with "XSPICE time is behind vtime" until the bench's time-out. The detector is fitted from one deck again, with which every deck runs to its end at the three corners and in model_wake. The split would have cut the model bench from about 3 minutes to 30 s a corner, and it stays out until the stall is understood, because any change to the fitted parameters or the noise seeds can move a deck onto such a tie.
+
+Steps of no length at the correlator clock's edges
+--------------------------------------------------
+The d_cosim stall above came from ngspice's breakpoint spacing, not from the co-simulation. ngspice merges breakpoints closer than minbreak, which by default is 1e-10 of the largest step, 5e-17 s in the model_wake deck of 0.5 us steps. One rounding step of the time is 2.8e-17 s from 0.125 s and 5.6e-17 s from 0.25 s, so late in a 0.75 s deck two breakpoints a few rounding steps apart at a falling clock edge stayed apart, and the first step after them, a tenth of their spacing, did not move the time. ngspice then accepted steps of no length, each of which called d_cosim at the time it already stood at ("XSPICE time is behind vtime"). Most edges grew out of it by doubling the step, and a deck stalls where the error estimate over a step of no length holds the step down. With the six-deck fit restored, model_wake decks 0 to 3 at tt_027C_1v80 (carrier form) gave 300 to 730 such calls each, all after 0.236 s, and deck 0 run to 0.2662 s on a library that logs every call showed four calls at 0.26584375 s before the time moved one rounding step. The model_wake decks now set minbreak to 1 ps, and model/model_wake.py refuses a deck longer than about 8 s, where a tenth of that spans fewer than 100 rounding steps. The same deck 0 with minbreak at 1 ps ran to 0.2662 s with no call at or before the previous one. ``make cosim-stress`` (model_cosim_stress at tt_027C_1v80, baseband form, 24 decks of 125 words at 2 mV, every fitted parameter nudged within 1 % and a new noise seed each) ran all 24 decks to their ends with no step of no length, 3000 wakes and no miss or false wake, in 2002 s of processor time (user and system, two cores). The detector is fitted from six decks again.
+
+Noise that did not repeat
+-------------------------
+The first baseband model_wake deck took its in-phase and quadrature noise from trnoise sources, which ran 30 % faster than trrandom because their values are linear between samples. Two runs of one trnoise deck with the same seed option gave different values in ngspice 45, while trrandom repeated, so a record could not be run again to the same count. The deck uses trrandom values held for 4 us, and model_wake took 733 s of processor time at tt_027C_1v80 on two cores (1000 words at 2 mV, none missed).

@@ -10,6 +10,10 @@ import parameters
 from fit import FitError
 from parameters import SimulationError
 
+# the baseband amplifier drops only the transient of the high-pass corner, so its steady gain must
+# match the carrier form's to within rounding
+BASEBAND_TOLERANCE_DB = 0.02
+
 
 def model_card(values):
     return " ".join(f"{name}={value:.6g}" for name, value in values.items())
@@ -25,10 +29,13 @@ def amplifier_card(amplifier):
 
 
 def model_cards(amplifier, detector, slicer):
-    """.model lines of the three blocks, for wake_rx_model."""
+    """.model lines of the three blocks, for wake_rx_model and wake_rx_envelope."""
+    baseband = {name: value for name, value in amplifier_card(amplifier).items() if name != "noise_density"}
     return "\n".join([
         f".model amplifier carrier_amp_model {model_card(amplifier_card(amplifier))}",
         f".model detector envelope_detector_model {model_card(detector)}",
+        f".model amplifier_envelope carrier_amp_envelope {model_card(baseband)} carrier={parameters.CARRIER:g}",
+        f".model detector_envelope envelope_detector_envelope {model_card(detector)}",
         f".model slicer slicer_model {model_card(slicer)}",
     ])
 
@@ -43,22 +50,38 @@ def model_gains(directory, vdd, amplifier):
     return gains
 
 
+def envelope_gains(directory, vdd, cards):
+    """Gain of the baseband amplifier for a steady carrier, from its operating point in both ranges."""
+    text = parameters.deck_text("model_amp_envelope.sp", "", "", **{"@VDD@": vdd, "@CARDS@": cards})
+    log = parameters.run(directory, "model_amp_envelope", text, [])
+    gains = {}
+    for key in ("high", "low"):
+        magnitude = parameters.printed(log, f"magnitude_{key}")
+        if not magnitude > 0:
+            raise FitError(f"baseband amplifier gives no output in {key} range")
+        gains[key] = 20 * np.log10(magnitude)
+    return gains
+
+
 def model_detector(directory, vdd, cards, inputs):
-    """ENV - REF of the model for the same bursts as the transistor detector deck."""
+    """ENV - REF of the model, on the carrier and at baseband, for the same bursts as the transistor detector deck."""
     instances, vectors = [cards], ["v(field)"]
     for index, amplitude in enumerate(inputs, start=1):
         instances.append(f"x{index} vdda 0 inp{index} inn{index} range slice{index} wake_rx_model\n"
-                         f"xdrive{index} inp{index} inn{index} 0 field drive amplitude={amplitude:.6g}")
-        vectors.append(f"v(x{index}.env) v(x{index}.ref)")
+                         f"xdrive{index} inp{index} inn{index} 0 field drive amplitude={amplitude:.6g}\n"
+                         f"xb{index} vdda 0 ini{index} 0 range sliceb{index} wake_rx_envelope\n"
+                         f"bb{index} ini{index} 0 v={amplitude:.6g}*v(field)")
+        vectors.append(f"v(x{index}.env) v(x{index}.ref) v(xb{index}.env) v(xb{index}.ref)")
     text = parameters.deck_text("model_detector.sp", "", "", **{
         "@VDD@": vdd, "@INSTANCES@": "\n".join(instances), "@VECTORS@": " ".join(vectors)})
     parameters.run(directory, "model_detector", text, ["model_detector.txt"])
     waves = fit.read(directory / "model_detector.txt")
-    time, steps = waves["time"], []
+    time, steps = waves["time"], {"carrier": [], "envelope": []}
     for index in range(1, len(inputs) + 1):
-        step = fit.column(waves, f"v(x{index}.env)") - fit.column(waves, f"v(x{index}.ref)")
-        steps.append(fit.average(time, step, parameters.BURST_OFF - parameters.SETTLED, parameters.BURST_OFF)
-                     - fit.average(time, step, parameters.BURST_ON - parameters.SETTLED, parameters.BURST_ON))
+        for form, prefix in (("carrier", "x"), ("envelope", "xb")):
+            step = fit.column(waves, f"v({prefix}{index}.env)") - fit.column(waves, f"v({prefix}{index}.ref)")
+            steps[form].append(fit.average(time, step, parameters.BURST_OFF - parameters.SETTLED, parameters.BURST_OFF)
+                               - fit.average(time, step, parameters.BURST_ON - parameters.SETTLED, parameters.BURST_ON))
     return steps
 
 
@@ -70,16 +93,25 @@ def main():
         amplifier = parameters.amplifier(directory, header, netlist)
         detector, detector_runs = parameters.detector(directory, header, netlist, amplifier["model_high_db"])
         slicer = parameters.slicer(directory, header, netlist)
+        cards = model_cards(amplifier, detector, slicer)
         gains = model_gains(directory, vdd, amplifier)
-        model_steps = model_detector(directory, vdd, model_cards(amplifier, detector, slicer), detector_runs["inputs"])
+        baseband = envelope_gains(directory, vdd, cards)
+        model_steps = model_detector(directory, vdd, cards, detector_runs["inputs"])
         error = fit.worst_error([gains["high"], gains["low"]],
                                 [amplifier["transistor_high_db"], amplifier["transistor_low_db"]])
+
+        # the baseband form must give the carrier form's gain at 125 kHz
+        baseband_error = fit.worst_error([baseband["high"], baseband["low"]], [gains["high"], gains["low"]])
+        if baseband_error > BASEBAND_TOLERANCE_DB:
+            raise FitError(f"baseband amplifier is {baseband_error:.3g} dB from the carrier form at 125 kHz")
     except (FitError, SimulationError, OSError) as failure:
         sys.exit(f"model: {failure}")
 
     figures = {
         "model_gain_high_db": gains["high"],
         "model_gain_low_db": gains["low"],
+        "baseband_gain_high_db": baseband["high"],
+        "baseband_gain_error_db": baseband_error,
         "transistor_gain_high_db": amplifier["transistor_high_db"],
         "transistor_gain_low_db": amplifier["transistor_low_db"],
         "gain_error_db": error,
@@ -99,10 +131,12 @@ def main():
         "slicer_tau_rise_us": slicer["tau_rise"] * 1e6,
         "slicer_tau_fall_us": slicer["tau_fall"] * 1e6,
     }
-    for amplitude, transistor, model in zip(detector_runs["inputs"], detector_runs["steps"], model_steps):
+    for amplitude, transistor, model, baseband_step in zip(detector_runs["inputs"], detector_runs["steps"],
+                                                           model_steps["carrier"], model_steps["envelope"]):
         label = f"{amplitude * 1e3:.1f}".replace(".", "p")
         figures[f"env_{label}mv_transistor_mv"] = transistor * 1e3
         figures[f"env_{label}mv_model_mv"] = model * 1e3
+        figures[f"env_{label}mv_baseband_mv"] = baseband_step * 1e3
     if not all(np.isfinite(value) for value in figures.values()):
         sys.exit("model: a figure is not finite")
     for name, value in figures.items():

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Missed and false wakes of many words through the receiver model, with the amplifier's input noise.
+"""Missed and false wakes of many words through the receiver model at baseband, with the amplifier's input noise.
 
-The noise is a seeded random source sized from the .noise density of the transistor amplifier at
-the same corner, so every figure here is an estimate from .noise."""
+The noise is a pair of seeded random sources, in phase and in quadrature, sized from the .noise
+density of the transistor amplifier at the same corner, so every figure here is an estimate from .noise."""
 
 import argparse
 import math
@@ -25,15 +25,28 @@ FIRST_WORD = 0.5e-3
 # a word every 6 ms and an eighth of a clock period, so successive words walk through the phases
 SLOT = 6e-3 + PERIOD / 8
 
-# noise held 0.5 us a value: its density is 0.06 dB low at the carrier and 0.4 dB low at the
-# amplifier's poles near 320 kHz, and the run takes half as long as at 0.25 us
-NOISE_STEP = 0.5e-6
+# a new noise value every 4 us, held in between, which is also the largest time step. Its density
+# falls as sinc^2: 0.02 dB low at 10 kHz from the carrier, about the detector's bandwidth.
+NOISE_STEP = 4e-6
 OUTPUT_STEP = 5e-6
+
+# ngspice merges breakpoints closer than this. Its default, 1e-10 of the largest step, is no more
+# than a rounding step of the time late in a long deck, and then steps of no length follow a
+# breakpoint (doc/failures.rst, "Model wake deck stalled in d_cosim").
+MIN_BREAK = 1e-12
 
 
 def noise_sigma(density, step):
-    """Sigma of a random value held for step seconds whose one-sided density at low frequency is density."""
-    return density / math.sqrt(2 * step)
+    """Sigma of the in-phase and the quadrature values, a new one every step seconds, that give a
+    carrier whose one-sided density near 125 kHz is density."""
+    return density / math.sqrt(step)
+
+
+def check_resolution(stop):
+    """Refuses a deck so long that the first step after a breakpoint, a tenth of MIN_BREAK, spans
+    fewer than 100 rounding steps of its time."""
+    if not MIN_BREAK / 10 >= 100 * math.ulp(stop):
+        raise FitError(f"a deck of {stop:g} s is too long for breakpoints {MIN_BREAK:g} s apart")
 
 
 def word_starts(first_index, words):
@@ -64,13 +77,14 @@ def correlator():
     return (parameters.ROOT / "benches" / "correlator.spice").read_text().replace("$ROOT", str(parameters.ROOT))
 
 
-def deck(index, first_index, words, stop, peak, sigma, cards, vdd, vddd):
+def deck(index, first_index, words, stop, peak, sigma, cards, vdd, vddd, seed=None):
+    check_resolution(stop)
     starts = word_starts(first_index, words)
     text = parameters.deck_text("model_wake.sp", "", "", **{
         "@VDD@": vdd, "@VDDD@": vddd, "@PEAK@": f"{peak:.6g}", "@CARDS@": cards,
         "@FIELD@": field(starts, stop), "@STEP@": f"{NOISE_STEP:g}", "@SIGMA@": f"{sigma:.6g}",
-        "@SEED@": index + 1, "@OUTPUT_STEP@": f"{OUTPUT_STEP:g}", "@STOP@": f"{stop:.9g}",
-        "@CORRELATOR@": correlator()})
+        "@SEED@": index + 1 if seed is None else seed, "@OUTPUT_STEP@": f"{OUTPUT_STEP:g}",
+        "@STOP@": f"{stop:.9g}", "@MIN_BREAK@": f"{MIN_BREAK:g}", "@CORRELATOR@": correlator()})
     return text, starts
 
 

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,8 @@ CARRIER = 125e3
 # the band-pass fit spans both corners; above 700 kHz feed-through past the stages takes over
 FIT_LOW, FIT_HIGH = 200.0, 700e3
 
-# detector deck: bursts from 0.4 to 0.7 ms at six peak amplitudes at INP - INN
-DETECTORS = 6
+# detector decks: bursts from 0.4 to 0.7 ms at six peak amplitudes at INP - INN, one deck each
+DETECTOR_AMPLITUDES = (0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 6e-3)
 BURST_ON, BURST_OFF = 0.4e-3, 0.7e-3
 SETTLED = 0.1e-3
 
@@ -126,11 +127,24 @@ def amplifier(directory, header, netlist):
 
 def detector(directory, header, netlist, gain_db):
     """Conversion against the amplitude that the amplifier model of gain_db at the carrier gives, and the time constants."""
-    run(directory, "detector", deck_text("detector.sp", header, netlist), ["detector.txt"])
-    waves = fit.read(directory / "detector.txt")
-    time = waves["time"]
+    indices = range(1, len(DETECTOR_AMPLITUDES) + 1)
+
+    def simulate(index):
+        text = deck_text("detector.sp", header, netlist, **{
+            "@INDEX@": index, "@AMPLITUDE@": f"{DETECTOR_AMPLITUDES[index - 1]:g}"})
+        run(directory, f"detector_{index}", text, [f"detector_{index}.txt"])
+
+    # MODEL_JOBS lowers the count of decks run at once
+    jobs = int(os.environ.get("MODEL_JOBS", len(DETECTOR_AMPLITUDES)))
+    with ThreadPoolExecutor(max(1, min(jobs, len(DETECTOR_AMPLITUDES)))) as pool:
+        list(pool.map(simulate, indices))
+
     inputs, steps, rises, falls = [], [], [], []
-    for index in range(1, DETECTORS + 1):
+    for index in indices:
+        waves = fit.read(directory / f"detector_{index}.txt")
+        time = waves["time"]
+        if index == 1:
+            reference = fit.average(time, fit.column(waves, "v(x1.xrx.ref)"), BURST_ON - SETTLED, BURST_ON)
         terminals = fit.column(waves, f"v(x{index}.inp)") - fit.column(waves, f"v(x{index}.inn)")
         step = fit.column(waves, f"v(x{index}.xrx.env)") - fit.column(waves, f"v(x{index}.xrx.ref)")
         idle = fit.average(time, step, BURST_ON - SETTLED, BURST_ON)
@@ -153,7 +167,7 @@ def detector(directory, header, netlist, gain_db):
         "amplitude_top": conversion["amplitude_top"],
         "tau_charge": float(np.mean([rises[i] for i in near])),
         "tau_discharge": float(np.mean([falls[i] for i in near])),
-        "ref_level": fit.average(time, fit.column(waves, "v(x1.xrx.ref)"), BURST_ON - SETTLED, BURST_ON),
+        "ref_level": reference,
     }, {"inputs": inputs, "steps": steps, "conversion_error_pct": conversion["worst_relative_error"] * 100}
 
 

@@ -142,3 +142,98 @@ module slicer_model(vdda, vss, env, ref, slice);
     V(slice, vss) <+ V(decided) * V(vdda, vss);
   end
 endmodule
+
+// carrier amplifier at baseband: the complex amplitude of OUTP - OUTN against that of INP - INN
+// (in phase on the I pins, in quadrature on the Q pins). The two poles are the band-pass's poles
+// shifted by the carrier, and the high-pass corner, far below it, is its constant value there.
+module carrier_amp_envelope(vdda, vss, ini, inq, range, outi, outq);
+  inout vdda, vss, ini, inq, range, outi, outq;
+  electrical vdda, vss, ini, inq, range, outi, outq;
+  electrical pole1i, pole1q, pole2i, pole2q;
+
+  parameter real gain_high_db = 29.0;
+  parameter real gain_low_db = 9.5;
+  parameter real corner_low_high = 1e3 from (0:inf);
+  parameter real corner_low_low = 1e3 from (0:inf);
+  parameter real corner_high_high = 300e3 from (0:inf);
+  parameter real corner_high_low = 300e3 from (0:inf);
+  parameter real carrier = 125e3 from (0:inf);
+  parameter real range_width = 0.02 from (0:inf);
+
+  real high, gain, ratio_low, pass_i, pass_q, tau_high, turn, drive_i, drive_q;
+
+  analog begin
+    high = `STEP(V(range, vss) - 0.5 * V(vdda, vss), range_width);
+    gain = pow(10.0, (high * gain_high_db + (1.0 - high) * gain_low_db) / 20.0);
+    ratio_low = (high * corner_low_high + (1.0 - high) * corner_low_low) / carrier;
+    tau_high = 1.0 / (`M_TWO_PI * (high * corner_high_high + (1.0 - high) * corner_high_low));
+    turn = `M_TWO_PI * carrier * tau_high;
+
+    // high-pass at the carrier, j f / (j f + fL)
+    pass_i = gain / (1.0 + ratio_low * ratio_low);
+    pass_q = gain * ratio_low / (1.0 + ratio_low * ratio_low);
+    drive_i = pass_i * V(ini, vss) - pass_q * V(inq, vss);
+    drive_q = pass_q * V(ini, vss) + pass_i * V(inq, vss);
+
+    // tau dy/dt = u - y - j w tau y, once for each pole
+    I(pole1i) <+ V(pole1i) - drive_i - turn * V(pole1q);
+    I(pole1i) <+ tau_high * ddt(V(pole1i));
+    I(pole1q) <+ V(pole1q) - drive_q + turn * V(pole1i);
+    I(pole1q) <+ tau_high * ddt(V(pole1q));
+    I(pole2i) <+ V(pole2i) - V(pole1i) - turn * V(pole2q);
+    I(pole2i) <+ tau_high * ddt(V(pole2i));
+    I(pole2q) <+ V(pole2q) - V(pole1q) + turn * V(pole2i);
+    I(pole2q) <+ tau_high * ddt(V(pole2q));
+
+    V(outi, vss) <+ V(pole2i);
+    V(outq, vss) <+ V(pole2q);
+  end
+endmodule
+
+// envelope detector driven by the complex amplitude of its input; the rest as envelope_detector_model
+module envelope_detector_envelope(vss, ini, inq, env, ref);
+  inout vss, ini, inq, env, ref;
+  electrical vss, ini, inq, env, ref;
+  electrical mean1, mean2, level;
+
+  parameter real ref_level = 0.28;
+  parameter real conversion_square = 2.0;
+  parameter real conversion_cube = 0.0;
+  parameter real conversion_fourth = 0.0;
+  parameter real amplitude_top = 0.2 from (0:inf);
+  parameter real tau_charge = 10e-6 from (0:inf);
+  parameter real tau_discharge = 30e-6 from (0:inf);
+  parameter real tau_amplitude = 3e-6 from (0:inf);
+  parameter real rectifier_floor = 0.1e-3 from (0:inf);
+  parameter real switch_width = 0.1e-3 from (0:inf);
+
+  real magnitude, amplitude, target, top_level, top_slope, rising;
+
+  analog begin
+    // magnitude of the complex amplitude, through the same two poles as the rectified mean
+    magnitude = sqrt(V(ini, vss) * V(ini, vss) + V(inq, vss) * V(inq, vss) + rectifier_floor * rectifier_floor)
+                - rectifier_floor;
+    I(mean1) <+ V(mean1) - magnitude;
+    I(mean1) <+ tau_amplitude * ddt(V(mean1));
+    I(mean2) <+ V(mean2) - V(mean1);
+    I(mean2) <+ tau_amplitude * ddt(V(mean2));
+    amplitude = V(mean2);
+
+    if (amplitude < amplitude_top)
+      target = amplitude * amplitude * (conversion_square + conversion_cube * amplitude + conversion_fourth * amplitude * amplitude);
+    else begin
+      top_level = amplitude_top * amplitude_top * (conversion_square + conversion_cube * amplitude_top
+                  + conversion_fourth * amplitude_top * amplitude_top);
+      top_slope = amplitude_top * (2.0 * conversion_square + 3.0 * conversion_cube * amplitude_top
+                  + 4.0 * conversion_fourth * amplitude_top * amplitude_top);
+      target = top_level + top_slope * (amplitude - amplitude_top);
+    end
+
+    rising = `STEP(target - V(level), switch_width);
+    I(level) <+ (V(level) - target) * (rising / tau_charge + (1.0 - rising) / tau_discharge);
+    I(level) <+ ddt(V(level));
+
+    V(ref, vss) <+ ref_level;
+    V(env, ref) <+ V(level);
+  end
+endmodule

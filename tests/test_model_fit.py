@@ -236,8 +236,8 @@ def test_detector_fit_known_answer(tmp_path, monkeypatch):
     gain_db, square, cube, fourth = 29.0, 1.8, 9.0, -26.0
     gain = 10 ** (gain_db / 20)
     burst = (time >= parameters.BURST_ON) & (time < parameters.BURST_OFF)
-    waves = {"time": time, "v(field)": burst.astype(float)}
     for index, amplitude in enumerate([0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 6e-3], start=1):
+        waves = {"time": time, "v(field)": burst.astype(float)}
         carrier = amplitude / 2 * np.sin(2 * np.pi * 125e3 * time) * burst
         level = float(fit.conversion([amplitude * gain], square, cube, fourth, 6e-3 * gain)[0])
         after_on = np.clip(time - parameters.BURST_ON, 0, None)
@@ -247,7 +247,7 @@ def test_detector_fit_known_answer(tmp_path, monkeypatch):
         waves.update({f"v(x{index}.inp)": 0.8 + carrier, f"v(x{index}.inn)": 0.8 - carrier,
                       f"v(x{index}.xrx.outp)": 0.75 + gain * carrier, f"v(x{index}.xrx.outn)": 0.75 - gain * carrier,
                       f"v(x{index}.xrx.env)": 0.33 + step, f"v(x{index}.xrx.ref)": np.full_like(time, 0.33)})
-    write_waves(tmp_path / "detector.txt", waves)
+        write_waves(tmp_path / f"detector_{index}.txt", waves)
     result, runs = parameters.detector(tmp_path, "", "", gain_db)
     assert result["conversion_square"] == pytest.approx(square, rel=0.02)
     assert result["conversion_cube"] == pytest.approx(cube, rel=0.05)
@@ -260,7 +260,8 @@ def test_detector_fit_known_answer(tmp_path, monkeypatch):
 def test_detector_fit_missing_column(tmp_path, monkeypatch):
     monkeypatch.setattr(parameters, "run", lambda *arguments, **options: "")
     time = np.arange(0, 0.9e-3, 1e-6)
-    write_waves(tmp_path / "detector.txt", {"time": time, "v(field)": np.zeros_like(time)})
+    for index in range(1, 7):
+        write_waves(tmp_path / f"detector_{index}.txt", {"time": time, "v(field)": np.zeros_like(time)})
     with pytest.raises(FitError):
         parameters.detector(tmp_path, "", "", 29.0)
 

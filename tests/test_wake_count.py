@@ -101,19 +101,33 @@ def test_command_line_garbled_starts(tmp_path):
 # words and noise of the model run
 
 def test_noise_sigma():
-    # a value held 0.25 us has a one-sided density of sqrt(2 * 0.25 us) * sigma at low frequency
-    assert model_wake.noise_sigma(244e-9, 0.25e-6) == pytest.approx(244e-9 / np.sqrt(0.5e-6))
+    # each of the two values, new every 4 us, carries a one-sided density of sqrt(2) density
+    assert model_wake.noise_sigma(244e-9, 4e-6) == pytest.approx(244e-9 / np.sqrt(4e-6))
 
 
-def test_noise_sigma_matches_held_random_values():
+def test_noise_sigma_gives_the_density_on_the_carrier():
+    # values held between samples, as trrandom gives them, put on the carrier in phase and in
+    # quadrature; the carrier's one-sided density near 125 kHz must come back
     generator = np.random.default_rng(7)
-    step, sigma = 0.25e-6, 1e-3
-    values = np.repeat(generator.normal(0, sigma, 40000), 8)
-    spectrum = np.abs(np.fft.rfft(values)) ** 2 * 2 * (step / 8) / len(values)
-    frequency = np.fft.rfftfreq(len(values), step / 8)
-    band = (frequency > 50e3) & (frequency < 200e3)
-    density = np.sqrt(np.mean(spectrum[band]))
-    assert model_wake.noise_sigma(density, step) == pytest.approx(sigma, rel=0.05)
+    density, step, points = 244e-9, 4e-6, 16
+    sigma = model_wake.noise_sigma(density, step)
+    samples = generator.normal(0, sigma, (2, 20000))
+    coarse = np.arange(samples.shape[1]) * step
+    time = np.arange(0, coarse[-1], step / points)
+    held = np.minimum((time / step).astype(int), samples.shape[1] - 1)
+    in_phase, quadrature = samples[0][held], samples[1][held]
+    carrier = in_phase * np.cos(2 * np.pi * 125e3 * time) - quadrature * np.sin(2 * np.pi * 125e3 * time)
+    spacing = time[1] - time[0]
+    spectrum = np.abs(np.fft.rfft(carrier)) ** 2 * 2 * spacing / len(carrier)
+    frequency = np.fft.rfftfreq(len(carrier), spacing)
+    band = (np.abs(frequency - 125e3) > 1e3) & (np.abs(frequency - 125e3) < 10e3)
+    assert np.sqrt(np.mean(spectrum[band])) == pytest.approx(density, rel=0.05)
+
+
+def test_resolution_of_a_long_deck():
+    model_wake.check_resolution(0.76)
+    with pytest.raises(FitError):
+        model_wake.check_resolution(100.0)
 
 
 def test_word_starts_walk_the_phases():

@@ -1,4 +1,4 @@
-model_detector: amplifier output and ENV - REF for carrier bursts at six amplitudes, high range, receiver on transistors
+model_detector: amplifier output and ENV - REF for a carrier burst, high range, receiver on transistors
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/wake_rx.spice
@@ -12,7 +12,7 @@ B2 CT E2 v={amplitude/2*v(ENV)*sin(2*3.141592654*frequency*time)}
 R2 E2 INN {resistance/2}
 .ends drive
 
-* one receiver an amplitude
+* one receiver a deck, so that the amplitudes run side by side
 .subckt receiver VDDA ENV amplitude=1m
 IREF VDDA IREF 20n
 VRANGE RANGE_SOURCE 0 {vdd}
@@ -26,29 +26,14 @@ CSLICE SLICE 0 5f
 
 VDDA vdda 0 {vdd}
 VFIELD field 0 pwl(0 0 0.4m 0 0.401m 1 0.7m 1 0.701m 0)
-x1 vdda field receiver amplitude=0.5m
-x2 vdda field receiver amplitude=1m
-x3 vdda field receiver amplitude=2m
-x4 vdda field receiver amplitude=3m
-x5 vdda field receiver amplitude=4m
-x6 vdda field receiver amplitude=6m
+x@INDEX@ vdda field receiver amplitude=@AMPLITUDE@
 
 .tran 0.2u 0.9m 0 0.2u
 .control
-save v(field) v(x1.inp) v(x1.inn) v(x1.xrx.outp) v(x1.xrx.outn) v(x1.xrx.env) v(x1.xrx.ref)
-+ v(x2.inp) v(x2.inn) v(x2.xrx.outp) v(x2.xrx.outn) v(x2.xrx.env) v(x2.xrx.ref)
-+ v(x3.inp) v(x3.inn) v(x3.xrx.outp) v(x3.xrx.outn) v(x3.xrx.env) v(x3.xrx.ref)
-+ v(x4.inp) v(x4.inn) v(x4.xrx.outp) v(x4.xrx.outn) v(x4.xrx.env) v(x4.xrx.ref)
-+ v(x5.inp) v(x5.inn) v(x5.xrx.outp) v(x5.xrx.outn) v(x5.xrx.env) v(x5.xrx.ref)
-+ v(x6.inp) v(x6.inn) v(x6.xrx.outp) v(x6.xrx.outn) v(x6.xrx.env) v(x6.xrx.ref)
+save v(field) v(x@INDEX@.inp) v(x@INDEX@.inn) v(x@INDEX@.xrx.outp) v(x@INDEX@.xrx.outn) v(x@INDEX@.xrx.env) v(x@INDEX@.xrx.ref)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata detector.txt v(field) v(x1.inp) v(x1.inn) v(x1.xrx.outp) v(x1.xrx.outn) v(x1.xrx.env) v(x1.xrx.ref)
-+ v(x2.inp) v(x2.inn) v(x2.xrx.outp) v(x2.xrx.outn) v(x2.xrx.env) v(x2.xrx.ref)
-+ v(x3.inp) v(x3.inn) v(x3.xrx.outp) v(x3.xrx.outn) v(x3.xrx.env) v(x3.xrx.ref)
-+ v(x4.inp) v(x4.inn) v(x4.xrx.outp) v(x4.xrx.outn) v(x4.xrx.env) v(x4.xrx.ref)
-+ v(x5.inp) v(x5.inn) v(x5.xrx.outp) v(x5.xrx.outn) v(x5.xrx.env) v(x5.xrx.ref)
-+ v(x6.inp) v(x6.inn) v(x6.xrx.outp) v(x6.xrx.outn) v(x6.xrx.env) v(x6.xrx.ref)
+wrdata detector_@INDEX@.txt v(field) v(x@INDEX@.inp) v(x@INDEX@.inn) v(x@INDEX@.xrx.outp) v(x@INDEX@.xrx.outn) v(x@INDEX@.xrx.env) v(x@INDEX@.xrx.ref)
 .endc
 .end
