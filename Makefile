@@ -4,7 +4,7 @@ export PATH := $(abspath $(PYTHON_VENV))/bin:$(PATH)
 CORNER ?= tt_027C_1v80
 
 .PHONY: all setup tables layout test signoff wake tail phases headroom crossings bleed caps layout-plot \
-	logic logic-bench logic-reset flow model sensitivity false-wakes cosim-stress clean \
+	logic logic-bench logic-reset flow model sensitivity false-wakes cosim-stress model-blocks clean \
 	gain-plot noise sensitivity-chain span span-high span-low span-beyond span-beyond-high span-beyond-low \
 	current supply-steps supply-steps-tt supply-steps-ss supply-steps-ff powerup-start device-area
 CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
@@ -183,6 +183,11 @@ sensitivity: setup all
 false-wakes: setup all
 	MODEL_JOBS=$(JOBS) signoff sim model/records.toml model_false_wakes --corner tt_027C_1v80 --samples 0 \
 		--out build/false_wakes
+
+# detector and slicer fits and the detector against the transistors, at the three corners
+model-blocks: setup all
+	MODEL_JOBS=$(JOBS) signoff sim model/records.toml model_blocks --corner $(CORNERS) --samples 0 \
+		-j $(JOBS) --out build/model_blocks
 
 # model_wake decks over nudged parameters and seeds, each run to its end without a step of no length
 cosim-stress: setup all

@@ -40,10 +40,13 @@ The detector and slicer are fitted in high range only. Their parameters in low r
 Running it
 ----------
 
-The command bench ``model`` (model/model_bench.py) runs the block decks at each corner, fits the parameters, runs the amplifier model over the same sweep and the detector and amplifier models of both forms on the same bursts, and prints the figures below.
+The command bench ``model`` (model/model_bench.py) runs the amplifier deck at each corner, fits the amplifier, runs the amplifier model of both forms, and prints the gain figures below, in about 4 s a corner.
 ``model_gain_high_db`` is the carrier form's gain at 125 kHz in high range, and ``gain_error_db`` is the larger of the two ranges' differences from the transistors at 125 kHz.
-``baseband_gain_error_db`` is the larger difference between the two forms at 125 kHz, and ``env_3p0mv_baseband_mv`` and its neighbours give ENV - REF of the baseband form on the bursts.
-The six detector decks run side by side, MODEL_JOBS at a time (six by default), and with two at a time a corner takes under a minute (51 to 57 s on two cores, 89 to 99 s of processor time).
+``baseband_gain_error_db`` is the larger difference between the two forms at 125 kHz.
+With ``--blocks`` the same bench also fits the detector and slicer and runs the detector models of both forms on the transistor detector's bursts, and ``env_3p0mv_baseband_mv`` and its neighbours give ENV - REF of the baseband form there.
+``make model-blocks`` runs it so at the three corners (bench model_blocks of model/records.toml, outside CI), and the detector and slicer figures below come from that run.
+In CI the detector and slicer are fitted by model_wake, at tt_027C_1v80 only, since no row reads their parameters at the other corners.
+The six detector decks run side by side, MODEL_JOBS at a time (six by default), and with two at a time a corner takes about a minute (51 to 67 s on two cores, 89 to 117 s of processor time).
 It writes only into its own run folder and exits non-zero when a simulation fails or a figure cannot be read.
 The command bench ``model_wake`` (model/model_wake.py) fits the same parameters at tt_027C_1v80 and then runs words through the model in decks side by side.
 model/wake_count.py counts the missed and false wakes.
@@ -60,7 +63,7 @@ MODEL_JOBS sets how many decks of model_wake run at once (eight by default).
 Agreement with the transistors
 ------------------------------
 
-From ``signoff sim signoff/wake.toml model`` at the three corners (model, fitted to the extracted amplifier and the schematic bias block, detector and slicer, with the detector fitted from six decks).
+From ``make model-blocks`` (model_bench.py --blocks) at the three corners (model, fitted to the extracted amplifier and the schematic bias block, detector and slicer, with the detector fitted from six decks). The gain rows are those that the CI bench ``model`` prints.
 
 .. list-table::
    :header-rows: 1

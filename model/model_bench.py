@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block simulations at the corner, fitted model parameters, and the model against the transistors."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -28,13 +29,20 @@ def amplifier_card(amplifier):
     }
 
 
-def model_cards(amplifier, detector, slicer):
-    """.model lines of the three blocks, for wake_rx_model and wake_rx_envelope."""
+def amplifier_cards(amplifier):
+    """.model lines of the carrier and baseband amplifiers."""
     baseband = {name: value for name, value in amplifier_card(amplifier).items() if name != "noise_density"}
     return "\n".join([
         f".model amplifier carrier_amp_model {model_card(amplifier_card(amplifier))}",
-        f".model detector envelope_detector_model {model_card(detector)}",
         f".model amplifier_envelope carrier_amp_envelope {model_card(baseband)} carrier={parameters.CARRIER:g}",
+    ])
+
+
+def model_cards(amplifier, detector, slicer):
+    """.model lines of the three blocks, for wake_rx_model and wake_rx_envelope."""
+    return "\n".join([
+        amplifier_cards(amplifier),
+        f".model detector envelope_detector_model {model_card(detector)}",
         f".model detector_envelope envelope_detector_envelope {model_card(detector)}",
         f".model slicer slicer_model {model_card(slicer)}",
     ])
@@ -86,17 +94,17 @@ def model_detector(directory, vdd, cards, inputs):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", action="store_true",
+                        help="also fit the detector and slicer and compare the detector with the transistors")
+    arguments = parser.parse_args()
     try:
         directory, header, netlist = parameters.signoff_paths()
         vdd = parameters.vdd()
         parameters.write_spiceinit(directory)
         amplifier = parameters.amplifier(directory, header, netlist)
-        detector, detector_runs = parameters.detector(directory, header, netlist, amplifier["model_high_db"])
-        slicer = parameters.slicer(directory, header, netlist)
-        cards = model_cards(amplifier, detector, slicer)
         gains = model_gains(directory, vdd, amplifier)
-        baseband = envelope_gains(directory, vdd, cards)
-        model_steps = model_detector(directory, vdd, cards, detector_runs["inputs"])
+        baseband = envelope_gains(directory, vdd, amplifier_cards(amplifier))
         error = fit.worst_error([gains["high"], gains["low"]],
                                 [amplifier["transistor_high_db"], amplifier["transistor_low_db"]])
 
@@ -104,6 +112,11 @@ def main():
         baseband_error = fit.worst_error([baseband["high"], baseband["low"]], [gains["high"], gains["low"]])
         if baseband_error > BASEBAND_TOLERANCE_DB:
             raise FitError(f"baseband amplifier is {baseband_error:.3g} dB from the carrier form at 125 kHz")
+
+        if arguments.blocks:
+            detector, detector_runs = parameters.detector(directory, header, netlist, amplifier["model_high_db"])
+            slicer = parameters.slicer(directory, header, netlist)
+            model_steps = model_detector(directory, vdd, model_cards(amplifier, detector, slicer), detector_runs["inputs"])
     except (FitError, SimulationError, OSError) as failure:
         sys.exit(f"model: {failure}")
 
@@ -120,23 +133,26 @@ def main():
         "corner_low_high_hz": amplifier["corner_low_high"],
         "corner_high_high_khz": amplifier["corner_high_high"] / 1e3,
         "noise_nv": amplifier["noise_nv"],
-        "conversion_error_pct": detector_runs["conversion_error_pct"],
-        "tau_charge_us": detector["tau_charge"] * 1e6,
-        "tau_discharge_us": detector["tau_discharge"] * 1e6,
-        "delta_mv": slicer["delta"] * 1e3,
-        "k": slicer["k"],
-        "tau_average_ms": slicer["tau_average"] * 1e3,
-        "cut_step_mv": slicer["cut_step"] * 1e3,
-        "release_rate_mv_per_us": slicer["release_rate"] * 1e-3,
-        "slicer_tau_rise_us": slicer["tau_rise"] * 1e6,
-        "slicer_tau_fall_us": slicer["tau_fall"] * 1e6,
     }
-    for amplitude, transistor, model, baseband_step in zip(detector_runs["inputs"], detector_runs["steps"],
-                                                           model_steps["carrier"], model_steps["envelope"]):
-        label = f"{amplitude * 1e3:.1f}".replace(".", "p")
-        figures[f"env_{label}mv_transistor_mv"] = transistor * 1e3
-        figures[f"env_{label}mv_model_mv"] = model * 1e3
-        figures[f"env_{label}mv_baseband_mv"] = baseband_step * 1e3
+    if arguments.blocks:
+        figures.update({
+            "conversion_error_pct": detector_runs["conversion_error_pct"],
+            "tau_charge_us": detector["tau_charge"] * 1e6,
+            "tau_discharge_us": detector["tau_discharge"] * 1e6,
+            "delta_mv": slicer["delta"] * 1e3,
+            "k": slicer["k"],
+            "tau_average_ms": slicer["tau_average"] * 1e3,
+            "cut_step_mv": slicer["cut_step"] * 1e3,
+            "release_rate_mv_per_us": slicer["release_rate"] * 1e-3,
+            "slicer_tau_rise_us": slicer["tau_rise"] * 1e6,
+            "slicer_tau_fall_us": slicer["tau_fall"] * 1e6,
+        })
+        for amplitude, transistor, model, baseband_step in zip(detector_runs["inputs"], detector_runs["steps"],
+                                                               model_steps["carrier"], model_steps["envelope"]):
+            label = f"{amplitude * 1e3:.1f}".replace(".", "p")
+            figures[f"env_{label}mv_transistor_mv"] = transistor * 1e3
+            figures[f"env_{label}mv_model_mv"] = model * 1e3
+            figures[f"env_{label}mv_baseband_mv"] = baseband_step * 1e3
     if not all(np.isfinite(value) for value in figures.values()):
         sys.exit("model: a figure is not finite")
     for name, value in figures.items():
