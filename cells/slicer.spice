@@ -125,19 +125,24 @@ XMHD SLICE HOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0
 XMHA AVG HOLD REF VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, for little charge and leakage on AVG
 
 * bias monitor
-* COPY is a slow copy of ISLC, a quarter unit on 2 pF, and XMBP compares the current it sets with one
-* live NG unit. With the bias present ABSENT sits near VSS. When IREF is lost the live units collapse
-* within about 20 us while COPY lags, so ABSENT rises and XMBR empties READY, which cannot recharge
-* until the bias returns. An absolute current threshold would need a reference that this die does
-* not have without IREF, since off-state leakage spans four decades across the corners.
-XMBN1 COPY NG CP1 VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four NG units in series, 1.25 nA
-XMBN2 CP1 NG CP2 VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN3 CP2 NG CP3 VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN4 CP3 NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBD COPY COPY VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, COPY sits near ISLC
-XCB COPY VDDA sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF to VDDA, so COPY follows supply steps
-XMBP ABSENT COPY VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 nA from COPY
-XMBL ABSENT NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA live unit, four times XMBP
+* HG holds the gate of an NMOS copy of the live current. XMTD lifts it whenever the live stack gives
+* more than the held copy sinks, so the copy follows the bias up within about 0.7 ms. Only leakage
+* lets it back, and the only diffusion on HG is an n-diffusion in the substrate, so leakage can only
+* lower the held copy. PRESENT falls once the live current drops below 3/4 of the held copy, at any
+* rate of fall, and ABSENT then turns XMBR on to empty READY until the bias returns.
+XMTP1 TR ISLC TP1 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four ISLC units in series, 1.25 nA
+XMTP2 TP1 ISLC TP2 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP3 TP2 ISLC TP3 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP4 TP3 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTH TR HG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held copy
+XMTD TR TR HG VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for little off current, conducts only while TR is a threshold above HG
+XCG HG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF, the droop on leakage stays under 2 % a ms
+XMBP1 PRESENT ISLC BP1 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three ISLC units in series, 1.67 nA, so the trip is at 3/4
+XMBP2 BP1 ISLC BP2 VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP3 BP2 ISLC VDDA VDDA sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN PRESENT HG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 nA from the held copy
+XMBI ABSENT PRESENT VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while PRESENT is near VDDA
+XMBS ABSENT NG VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ live unit, so ABSENT stays low while HG follows the bias up
 XMBR READY ABSENT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 1.5 pF in a few us
 
 * pin buffer
@@ -181,9 +186,13 @@ CW32 RT3 VSS 1f
 CW26 HOLD VSS 3f
 CW27 SLICE VSS 3f
 CW28 SLICE_B VSS 2f
-CW33 COPY VSS 3f
-CW34 CP1 VSS 1f
-CW35 CP2 VSS 1f
-CW36 CP3 VSS 1f
+CW33 HG VSS 3f
+CW34 TP1 VSS 1f
+CW35 TP2 VSS 1f
+CW36 TP3 VSS 1f
 CW37 ABSENT VSS 2f
+CW38 TR VSS 2f
+CW39 BP1 VSS 1f
+CW40 BP2 VSS 1f
+CW41 PRESENT VSS 2f
 .ends slicer
