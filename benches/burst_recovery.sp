@@ -7,8 +7,9 @@ burst_recovery: 300 mV burst of 1 ms, then a 3 mV word 0.5 ms after it, high ran
 
 * the word starts 0.5 ms after the burst ends, on a clock edge
 * the post script in signoff/wake.toml takes the DATA tail from the burst's end to the first carrier
-.param burst_start=1m burst_end=2m
-.param start={burst_end+0.5m} carrier={start+2*chip} stop={start+16*chip+1m}
+* the run ends as chain.spice does, 1.25 ms after the last carrier
+.param burst_start=0.25m burst_end=1.25m
+.param start={burst_end+0.5m} carrier={start+2*chip} stop={start+19*chip} maxstep=0.2u
 
 * supplies and references
 VDDA vdda 0 {vdd}
@@ -27,7 +28,8 @@ BFIELD field 0 v=v(env)+{burst_peak/peak}*v(burst)
 
 .include $ROOT/benches/chain_rx.spice
 
-.tran 0.2u {stop} 0 0.2u
+.options klu
+.tran 0.2u {stop} 0 {maxstep}
 .control
 save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)
 run

@@ -109,6 +109,13 @@ def settled_low(time, signal, level, start, end):
     return max(falls) - start
 
 
+def low_at_end(time, signal, level, span):
+    """Check that signal stays below level over the last span of the run."""
+    window(time, time[-1] - span, time[-1])
+    if np.any(signal[time >= time[-1] - span] >= level):
+        raise MeasureError(f"DATA reaches {level:g} V within {span:g} s of the run's end, so a later wake can't be ruled out")
+
+
 def wake_counts(time, waves, level, start=None, end=None):
     """Rising WAKE edges of each correlator between start and end (the whole run by default)."""
     start = time[0] if start is None else start
@@ -116,13 +123,15 @@ def wake_counts(time, waves, level, start=None, end=None):
     return [sum(1 for t in crossings(time, waves[name], level, True) if start <= t < end) for name in WAKES]
 
 
-def measure(path, level, idle=None, word=True, word_start=None, quiet_from=None, tail=None):
+def measure(path, level, idle=None, word=True, word_start=None, quiet_from=None, tail=None, low_end=None):
     """Figures of a chain run.
 
     word: the run holds a word (v(env)), so wake count and chip timing are measured.
     word_start: wakes before it are counted apart, as wakes_early (the most on any correlator).
     quiet_from: time from it until DATA stays below a tenth of the supply, up to the first carrier.
     tail: (FROM, TO), time from FROM to the last fall of DATA before TO.
+    low_end: DATA must stay under the correlator input's low threshold (0.3 of the supply) for this
+    long before the run ends.
     """
     waves = read(path)
     needed = ("v(env)", "v(data)", *WAKES) if word else ("v(data)", *WAKES)
@@ -150,6 +159,8 @@ def measure(path, level, idle=None, word=True, word_start=None, quiet_from=None,
         figures["data_edges_idle"] = rising_edges(time, data, level, *idle)
     if tail is not None:
         figures["data_tail_us"] = settled_low(time, data, level, *tail) * 1e6
+    if low_end is not None:
+        low_at_end(time, data, 0.6 * level, low_end)
     return figures
 
 
@@ -169,6 +180,7 @@ def main():
     parser.add_argument("--word-start", help="seconds: count the wakes before it apart, as wakes_early")
     parser.add_argument("--quiet-from", help="seconds: time from it until DATA stays low, up to the first carrier")
     parser.add_argument("--tail", help="FROM,TO in seconds: time from FROM to the last fall of DATA before TO")
+    parser.add_argument("--low-end", help="seconds: fail unless DATA stays low for this long before the run ends")
     arguments = parser.parse_args()
     path = arguments.waveform or Path(os.environ.get("SIGNOFF_DIR", "."), "chain.txt")
     supply = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDDD")
@@ -181,6 +193,7 @@ def main():
             "word_start": arguments.word_start and times(arguments.word_start, 1, "--word-start")[0],
             "quiet_from": arguments.quiet_from and times(arguments.quiet_from, 1, "--quiet-from")[0],
             "tail": arguments.tail and times(arguments.tail, 2, "--tail"),
+            "low_end": arguments.low_end and times(arguments.low_end, 1, "--low-end")[0],
         }
         figures = measure(path, float(supply) / 2, **{name: value for name, value in options.items() if value is not None})
     except (MeasureError, ValueError) as error:

@@ -5,11 +5,12 @@ range_toggle: RANGE toggled high-low-high while idle and once more just before a
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/correlator.spice
 
-* range low from 1 ms to 1.5 ms with no carrier, then low again from 2.3 ms to 2.5 ms
-* the post script in signoff/wake.toml counts DATA edges from 0.9 ms to the first carrier at 3.3 ms
-* the word starts 0.3 ms after the last return to high range
-.param first_low=1m first_high=1.5m second_low=2.3m second_high=2.5m
-.param start={second_high+0.3m} carrier={start+2*chip} stop={start+16*chip+1m}
+* range low from 0.25 ms to 0.75 ms with no carrier, then low again from 1.55 ms to 1.75 ms
+* the post script in signoff/wake.toml counts DATA edges from 0.15 ms to the first carrier at 2.55 ms
+* the word starts 0.3 ms after the last return to high range, 50 us after a clock 0 edge
+* the run ends as chain.spice does, 1.25 ms after the last carrier
+.param first_low=0.25m first_high=0.75m second_low=1.55m second_high=1.75m
+.param start={second_high+0.3m} carrier={start+2*chip} stop={start+19*chip} maxstep=0.2u
 
 * supplies and references
 VDDA vdda 0 {vdd}
@@ -28,7 +29,8 @@ xfield env word_field start={start} chip={chip}
 
 .csparam vddd={vddd} first_low={first_low} carrier={carrier}
 
-.tran 0.2u {stop} 0 0.2u
+.options klu
+.tran 0.2u {stop} 0 {maxstep}
 .control
 save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3) v(xrx.env) v(xrx.ref)
 run
@@ -43,7 +45,7 @@ let data_high_idle_us = idle_high * 1e6
 
 * detector step from the range changes, against its level before them
 let step = v(xrx.env) - v(xrx.ref)
-meas tran rest_step avg step from=0.9m to=1m
+meas tran rest_step avg step from=$&idle_from to=$&first_low
 meas tran idle_step_max max step from=$&idle_from to=$&idle_to
 meas tran idle_step_min min step from=$&idle_from to=$&idle_to
 let env_ref_rest_mv = rest_step * 1000

@@ -6,8 +6,8 @@ supply_step: VDDA steps of 50 mV each way with 1 us edges while idle, high range
 .include $ROOT/benches/correlator.spice
 
 * the first step goes toward mid-range and the second returns, so VDDA stays within 1.62 to 1.98 V
-* the post script in signoff/wake.toml counts DATA edges from 0.9 ms to the end
-.param step={vdd > 1.9 ? -50m : 50m} first=1m second=2m stop=3m
+* the post script in signoff/wake.toml counts DATA edges from 0.15 ms to the end
+.param step={vdd > 1.9 ? -50m : 50m} first=0.25m second=1.25m stop=2.25m maxstep=0.5u
 
 * supplies and references, VDDD unchanged
 VDDA vdda 0 pwl(0 {vdd} {first} {vdd} {first+1u} {vdd+step} {second} {vdd+step} {second+1u} {vdd})
@@ -23,7 +23,8 @@ VENV env 0 0
 
 .include $ROOT/benches/chain_rx.spice
 
-.tran 0.5u {stop} 0 0.5u
+.options klu
+.tran 0.5u {stop} 0 {maxstep}
 .control
 save v(data) v(wake0) v(wake1) v(wake2) v(wake3)
 run

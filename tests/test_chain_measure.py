@@ -253,3 +253,48 @@ def test_idle_window_and_word_start_together(tmp_path):
     assert (figures["data_edges_idle"], figures["wakes_early"], figures["wakes"]) == (1, 1, 1)
     figures = measure(path, VDD / 2, idle=(0.3e-3, 0.45e-3), word_start=0.45e-3)
     assert figures["data_edges_idle"] == 0
+
+
+@pytest.mark.parametrize("tail, span, settled", [(100e-6, 1e-3, True), (100e-6, 1.2e-3, False), (600e-6, 1e-3, False)])
+def test_low_at_end(tmp_path, tail, span, settled):
+    # the last burst ends at 1.75 ms and DATA falls after its tail, in a run that ends at 3 ms
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, tail], [[2e-3]] * 4)
+    if settled:
+        assert measure(path, VDD / 2, low_end=span)["wakes"] == 1
+    else:
+        with pytest.raises(MeasureError):
+            measure(path, VDD / 2, low_end=span)
+
+
+@pytest.mark.parametrize("level, settled", [(0.45, True), (0.7, False)])
+def test_low_at_end_threshold(tmp_path, level, settled):
+    # DATA left at 0.7 V lies below half the supply but above the correlator's low threshold
+    time = np.arange(0, 3e-3, STEP)
+    waves = {"v(env)": pulse_train(time, BURSTS) / VDD,
+             "v(data)": pulse_train(time, [(start + 40e-6, end + 100e-6) for start, end in BURSTS])}
+    waves["v(data)"] = np.where(time > 2.5e-3, level, waves["v(data)"])
+    waves.update({f"v(wake{index})": pulse_train(time, [(2e-3, 2.0625e-3)]) for index in range(4)})
+    path = write_waves(tmp_path / "chain.txt", time, waves)
+    if settled:
+        assert measure(path, VDD / 2, low_end=1e-3)["wakes"] == 1
+    else:
+        with pytest.raises(MeasureError):
+            measure(path, VDD / 2, low_end=1e-3)
+
+
+def test_low_at_end_longer_than_the_run(tmp_path):
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 100e-6], [[2e-3]] * 4)
+    with pytest.raises(MeasureError):
+        measure(path, VDD / 2, low_end=4e-3)
+
+
+def test_command_low_end_option(tmp_path):
+    script = str(ROOT / "benches" / "chain_measure.py")
+    path = write(tmp_path / "chain.txt", BURSTS, [40e-6, 40e-6], [100e-6, 600e-6], [[2e-3]] * 4)
+    good = subprocess.run([sys.executable, script, str(path), "--vdd", "1.8", "--low-end", "0.5e-3"],
+                          capture_output=True, text=True)
+    assert good.returncode == 0 and "wakes = 1" in good.stdout
+    for option in ("1e-3", "x", "1e-3,2e-3"):
+        bad = subprocess.run([sys.executable, script, str(path), "--vdd", "1.8", "--low-end", option],
+                             capture_output=True, text=True)
+        assert bad.returncode != 0
