@@ -25,9 +25,12 @@ VENV ENV 0 pwl(0 0
 + {start+12*chip} 0 {start+12*chip+1u} 1 {start+14*chip} 1 {start+14*chip+1u} 0)
 .ends word_field
 
-* 16 kHz clock with 100 ns edges behind 1 kOhm, into 50 fF of input and wiring
+* 16 kHz clock behind 1 kOhm, into 50 fF of input and wiring
+* A sine, not a pulse, because ngspice cuts the step tenfold after every pulse corner, which cost a
+* fifth of a chain run's points for four clocks. Its rise passes 0.7 VDDD, where the correlator's
+* input bridge reads a one, at delay, and it slews 90 mV/us at 1.8 V.
 .subckt clock CLK VDDD VSS delay=0 period=62.5u
-VCLK SRC VSS pulse(0 {vddd} {delay} 100n 100n {period/2-100n} {period})
+VCLK SRC VSS sin({vddd/2} {vddd/2} {1/period} 0 0 {(asin(0.4)-2*3.141592654*delay/period)*180/3.141592654})
 RCLK SRC CLK 1k
 CCLK CLK VSS 50f
 .ends clock
