@@ -410,30 +410,30 @@ The specification binds the high-range current at tt_027C_1v80 alone, to 0.6 uA.
      - High range
      - Low range
    * - tt_027C_1v80
-     - 0.426 uA
-     - 0.618 uA
+     - 0.381 uA
+     - 0.617 uA
    * - ss_000C_1v62
-     - 0.424 uA
-     - 0.615 uA
+     - 0.379 uA
+     - 0.613 uA
    * - ff_070C_1v98
-     - 0.458 uA
-     - 0.650 uA
+     - 0.413 uA
+     - 0.649 uA
    * - ss_000C_1v98
-     - 0.426 uA
+     - 0.381 uA
      - not run
    * - ff_070C_1v62
-     - 0.440 uA
+     - 0.395 uA
      - not run
    * - ss_000C_1v62_pl
-     - 0.424 uA
+     - 0.379 uA
      - not run
    * - ff_070C_1v98_ph
-     - 0.458 uA
+     - 0.413 uA
      - not run
 
-Every branch is a mirror of IREF, so the high-range current moves by less than 8 % over the seven corners, and the corners of the resistors and capacitors leave it unchanged to the printed digits.
+Every branch is a mirror of IREF, so the high-range current moves by less than 10 % over the seven corners, and the corners of the resistors and capacitors leave it unchanged to the printed digits.
 The low range draws about 0.19 uA more, and no row of the specification bounds it.
-Its ENV and REF sinks take 50 nA each in place of 5 nA, which accounts for 90 nA of the difference (the bias block's 45 nA of low-range detector current is dumped to VSS in the high range, so it flows in both).
+Its ENV and REF sinks take 50 nA each in place of 5 nA, and the bias block's 45 nA of low-range detector current, switched off at its source in the high range, flows as well.
 The split of the rest between the blocks has not been run.
 
 Noise
@@ -561,7 +561,14 @@ A word whose first carrier chip arrives 0.9 ms or more after IREF reaches 20 nA 
 At 0.4 ms after IREF (a start of 1.0 ms with IREF late) the word is missed at tt_027C_1v80 and ff_070C_1v98, where the hold swallows more than one chip.
 No correlator pulses WAKE before the word in any of these runs.
 DATA lies below a tenth of VDDD from the start of the ramp at tt_027C_1v80 and ss_000C_1v62, and from 27.8 us at ff_070C_1v98 (data_quiet_us of chain_measure.py).
-The rows powerup_wake, powerup_early, iref_late_wake and iref_late_early of ``signoff run signoff/wake.toml`` hold a word at 3 ms at the three corners, and the rows iref_drop_idle, iref_drop_wake and iref_drop_early hold a word 1 ms after a 1 ms loss of IREF.
+The table was run with the bias monitor of the first release, which followed a slow fall of IREF, and has not been run again with the present monitor.
+The rows powerup_wake, powerup_early, iref_late_wake and iref_late_early of ``signoff run signoff/wake.toml`` hold a word whose first carrier chip comes 1.15 ms after IREF reaches 20 nA (word start 0.75 ms, and 1.75 ms with IREF late) at the three corners.
+
+The bias monitor holds the level of the slicer's reference current on a 2 pF gate, following it up within about 0.7 ms and down only by leakage, and starts the hold once the live current falls below 3/4 of the held level, whatever the rate of the fall.
+Four losses of IREF, each starting from settled supplies and bias at 0.25 ms, are rows at the three corners: a fall to zero in 10 us (iref_step), over 1 ms (iref_drop) and over 10 ms (iref_slow), each off for 0.5 ms and back in 10 us, and a drop to 30 % in 10 us held for 1 ms (iref_partial).
+In each, DATA has no rising edge from the start of the fall to the word's first carrier, no correlator pulses WAKE before the word, and the word, whose first carrier comes 1.1 ms after IREF is back, wakes once.
+In runs with no word the hold starts 0.3 ms into a 1 ms fall and 2.5 to 3.0 ms into a 10 ms fall.
+While IREF is absent the replica followers of the detector conduct, because their gate is lifted by its coupling to VDDA and nothing pulls it down without IRES, and the analog supply draws about 9 uA (chain_iref_late before IREF arrives, tt_027C_1v80, extracted amplifier). The hold keeps SLICE and DATA low meanwhile.
 
 Receiver model
 --------------
@@ -569,7 +576,7 @@ Receiver model
 model/wake_chain.va describes the analog chain by its equations in Verilog-A, with no events, compiled by OpenVAF (``make model``).
 The carrier amplifier is a band-pass gain per range with its input noise density, the detector a fitted conversion from carrier amplitude to ENV - REF with its charge and discharge time constants, and the slicer REF + delta + k avg(ENV - REF) with a smooth comparator and the tail cut from the held peak.
 The correlator stays the RTL.
-The bench model of ``signoff run signoff/wake.toml`` fits every parameter at each corner from block simulations (the extracted amplifier, the other blocks as schematics) and compares the model's gain at 125 kHz with the transistors'.
+The bench model of ``signoff run signoff/wake.toml`` fits the amplifier at each corner from its block simulation (the extracted amplifier, the other blocks as schematics) and compares the model's gain at 125 kHz with the transistors', and model_wake fits every block at tt_027C_1v80 for the wake records, which run a baseband form of the same model.
 The detector and slicer are fitted in the high range only.
 doc/model.rst gives the equations, the fits and the parameters.
 

@@ -359,3 +359,31 @@ Two faults were found.
 
 Cases worked that closed: the headroom at the three corners and the four crossings (smallest 58.8 mV, ff_070C_1v62), gain and step at seven corners on the extracted amplifier (27.98 to 30.24 dB and 19.20 to 19.79 dB), noise (221 to 281 nV/rtHz), the timer's rest state at six corners (READY within 78 mV of VDDA, so HOLD and SLICE are low), a slow power-up with supplies, IREF and RANGE ramped over 5 ms (no DATA edge before the word, one wake on every correlator, tt), power-up at ss, and the DATA buffer into 1 pF (edges of 10 to 250 ns, no static current).
 Not run in that review: supply ramps faster than 100 us, RANGE changing during the hold, a supply step or a word during the hold, chain runs at the crossings and mismatch.
+
+Review of the first release as built
+------------------------------------
+
+The signed-off first release was read by one fresh reviewer, and the plan of the second release by another.
+The first found M1. The second found P1 to P5, of which P5 changes the continuous mode and is fixed here; P1 to P4 concern the listening modes and the second band.
+Figures are from ``signoff sim signoff/wake.toml`` on the extracted carrier amplifier with the other blocks as schematics, at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98 in that order, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - M1
+     - IREF falling linearly to zero over 1 ms, 0.5 ms off and back in 10 us, with no carrier: DATA rose at 2,903 us with IREF near 12 nA and fell at 3,516 us (data_edges_idle = 1, tt). The monitor's copy followed a slow fall, and with a 10 ms fall DATA rose near 9 nA, because AVG sank 2.3 mV below REF as the averaging resistors lost their bias.
+     - serious
+     - The monitor holds the level of the bias on HG, an NMOS gate on 2 pF that a diode lifts whenever the live current exceeds the held copy and only leakage lowers, and PRESENT falls once the live current is below 3/4 of the held copy, at any rate of fall. ABSENT then empties READY, and the bias-good hold keeps SLICE low and AVG at REF until the bias has been back about 1 ms. The monitor adds 0.4 nA.
+     - Rows iref_step (fall in 10 us), iref_drop (over 1 ms), iref_slow (over 10 ms) and iref_partial (to 30 % for 1 ms), each with _idle (no DATA edge from the fall to the word's first carrier), _wake (one wake) and _early (no wake before the word): 0 edges, 1 wake and 0 early wakes at the three corners (chain_iref_step, chain_iref_drop, chain_iref_slow, chain_iref_partial). With no word the hold starts 0.3 ms into a 1 ms fall and 2.5 to 3.0 ms into a 10 ms fall.
+   * - P5
+     - The bias block's 45 nA of low-range detector current flowed in both ranges, dumped to VSS in the high range.
+     - moderate
+     - The stack is switched off at its source by a pfet on RANGE in the high range, and the dump switch and the bias block's range inverter are gone. The dump was added because an open drain pulled the gate line when it came back on (doc/failures.rst), and a source switch was expected to do the same, but range_toggle shows the idle ENV - REF excursion moved by 0.1 mV or less.
+     - chain_idle: 0.4261 uA before, 0.3809 uA after (tt). range_toggle, idle ENV - REF from -2.54 to +1.40, -1.46 to +3.42 and -3.52 to +1.25 mV before, -2.54 to +1.29, -2.32 to +3.50 and -3.53 to +1.04 mV after, with no DATA edge and one wake at every corner. burst_recovery wakes once at ss and ff. make headroom: the low-range detector current is read in the low range alone, with margins of 423 and 851 mV at ss_000C_1v62 and ff_070C_1v98.
+

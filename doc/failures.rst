@@ -258,3 +258,55 @@ The d_cosim stall above came from ngspice's breakpoint spacing, not from the co-
 Noise that did not repeat
 -------------------------
 The first baseband model_wake deck took its in-phase and quadrature noise from trnoise sources, which ran 30 % faster than trrandom because their values are linear between samples. Two runs of one trnoise deck with the same seed option gave different values in ngspice 45, while trrandom repeated, so a record could not be run again to the same count. The deck uses trrandom values held for 4 us, and model_wake took 733 s of processor time at tt_027C_1v80 on two cores (1000 words at 2 mV, none missed).
+
+Carrier step held at 0.2 us
+---------------------------
+A larger maximum step was tried to cut the CI time of the carrier benches, since a chain run costs about 2.3 ms of processor time a time point. The trapezoidal rule detunes the coil's tank by about (2 pi f h)^2 / 12 of its frequency, and at Q 20 a step of 0.4 us takes 5 % off the input. With the truncation-error control alone (maximum 1 us, and the trtol of 1 that XSPICE devices impose), chain_3mv at tt_027C_1v80 took steps of about 0.4 us through the carrier, its input peak fell from 2.981 to 2.815 mV and ENV - REF from 19.1 to 16.4 mV (6 ms deck, extracted amplifier). A trtol of 0.3 kept the input at 2.956 mV but rejected one point in five and saved no time. The cost also falls more slowly than the step grows, because the 100 ns edges of the four correlator clocks add about 1.3 points a microsecond at any step. A fixed maximum of 0.25 us was then run against 0.2 us on every carrier bench at the three corners, with the shortened decks (extracted amplifier, other blocks schematic). Every wake count stayed at one on all four correlators, range_toggle saw no DATA edge while idle, and the input fell by 0.6 %, for 10 % less processor time over the 18 runs. At the bottom of the low range, where ENV - REF is smallest (chain_20mv_low at ff_070C_1v98, 5.9 mV), T_up moved from 184.9 to 192.2 us of the 250 us chip and one correlator woke a clock period later, more than that figure's margin allows for a numerical setting. The step stays at 0.2 us, set by the deck parameter maxstep, and the carrier benches use the KLU solver, which gives the same figures about 15 % faster. The table gives each figure at 0.2 us, then at 0.25 us (ENV - REF late in the first burst, wakes on correlators 0 to 3).
+
+=============== ============ ============= ============= =========== =============== ================= ==============================================
+Bench           Corner       T_up (us)     T_tail (us)   Input (mV)  ENV - REF (mV)  Wakes             Other
+=============== ============ ============= ============= =========== =============== ================= ==============================================
+chain_3mv       tt_027C_1v80 87.3 / 87.8   96.8 / 96.4   2.98 / 2.96 19.08 / 18.74   1 1 1 1 / 1 1 1 1
+chain_3mv       ss_000C_1v62 77.6 / 77.8   108.1 / 107.7 2.98 / 2.96 26.38 / 25.95   1 1 1 1 / 1 1 1 1
+chain_3mv       ff_070C_1v98 103.2 / 103.9 83.8 / 83.3   2.98 / 2.96 12.07 / 11.85   1 1 1 1 / 1 1 1 1
+chain_300mv     tt_027C_1v80 17.3 / 17.4   113.8 / 113.9 298 / 297   59.80 / 59.53   1 1 1 1 / 1 1 1 1
+chain_300mv     ss_000C_1v62 17.0 / 17.1   119.3 / 119.4 298 / 297   63.23 / 63.08   1 1 1 1 / 1 1 1 1
+chain_300mv     ff_070C_1v98 19.2 / 19.2   104.6 / 104.9 298 / 297   55.45 / 55.30   1 1 1 1 / 1 1 1 1
+chain_20mv_high tt_027C_1v80 24.5 / 24.7   72.3 / 71.7   19.9 / 19.8 153.99 / 153.88 1 1 1 1 / 1 1 1 1
+chain_20mv_high ss_000C_1v62 22.4 / 22.5   79.3 / 79.3   19.9 / 19.7 158.82 / 158.75 1 1 1 1 / 1 1 1 1
+chain_20mv_high ff_070C_1v98 28.3 / 28.5   62.5 / 62.5   19.9 / 19.8 143.83 / 143.60 1 1 1 1 / 1 1 1 1
+chain_20mv_low  tt_027C_1v80 116.4 / 117.6 55.9 / 55.6   19.9 / 19.8 9.21 / 9.11     1 1 1 1 / 1 1 1 1
+chain_20mv_low  ss_000C_1v62 92.4 / 92.9   67.4 / 67.0   19.9 / 19.8 12.97 / 12.83   1 1 1 1 / 1 1 1 1
+chain_20mv_low  ff_070C_1v98 184.9 / 192.2 38.6 / 37.2   19.9 / 19.8 5.94 / 5.79     1 1 1 1 / 1 1 1 1
+range_toggle    tt_027C_1v80 88.2 / 88.7   97.7 / 97.2                               1 1 1 1 / 1 1 1 1 idle ENV - REF -2.54 / -2.55 to 1.30 / 1.30 mV
+range_toggle    ss_000C_1v62 78.5 / 78.9   108.8 / 108.4                             1 1 1 1 / 1 1 1 1 idle ENV - REF -2.32 / -2.33 to 3.50 / 3.50 mV
+range_toggle    ff_070C_1v98 104.2 / 104.9 84.8 / 84.2                               1 1 1 1 / 1 1 1 1 idle ENV - REF -3.52 / -3.52 to 1.04 / 1.04 mV
+burst_recovery  tt_027C_1v80 91.4 / 91.8   89.0 / 88.7                               1 1 1 1 / 1 1 1 1 DATA tail 213.9 / 213.4 us
+burst_recovery  ss_000C_1v62 80.8 / 81.2   100.8 / 100.3                             1 1 1 1 / 1 1 1 1 DATA tail 220.1 / 220.6 us
+burst_recovery  ff_070C_1v98 115.4 / 116.0 76.0 / 75.5                               1 1 1 1 / 1 1 1 1 DATA tail 201.2 / 201.6 us
+=============== ============ ============= ============= =========== =============== ================= ==============================================
+
+Slow loss of IREF not seen by the bias monitor
+----------------------------------------------
+The monitor compared a live NG unit with COPY, a diode-held copy of ISLC on 2 pF whose time constant was about 56 us, so it followed any fall slower than that and tripped only near zero. chain_iref_drop with IREF falling linearly to zero over 1 ms from 2.5 ms, 0.5 ms off and back in 10 us, and the 3 mV word at 5 ms (tt_027C_1v80, extracted amplifier, the rest schematic) raised DATA at 2,903 us, with IREF near 12 nA, and dropped it at 3,516 us with no carrier (data_edges_idle = 1, wakes = 1). With a 10 ms fall and no word DATA rose near 9 nA, with ENV - REF at 0.3 mV but AVG 2.3 mV below REF, because the averaging resistors lose their bias while the ladder leakage stays and IDLT shrinks the step with IREF. The monitor now holds the level of the bias on HG, the gate of an NMOS copy on 2 pF that a diode lifts whenever the live current exceeds it and only leakage lowers (0.6 mV/ms at ff_070C_1v98), and PRESENT falls once the live current is below 3/4 of the held copy. In runs with no word the hold then starts 0.3 ms into a 1 ms fall and 2.5 to 3.0 ms into a 10 ms fall at the three corners, with no DATA edge. The rows iref_step, iref_drop, iref_slow and iref_partial (falls to zero in 10 us, 1 ms and 10 ms, and a drop to 30 % for 1 ms) give no DATA edge from the fall to the word, one wake for the word and none before it at the three corners. The monitor adds 0.4 nA to chain_idle at each corner.
+
+Bias monitor held on the PMOS side
+----------------------------------
+The first held copy sat on a PMOS gate 0.83 to 0.9 V below VDDA, tracked by a PMOS diode whose well is at VDDA. With 0.9 V of source-to-well bias at ss_000C_1v62 the diode needed 0.62 V, which left its node at 0.1 V, at the edge of the live stack's saturation (probe deck with a drop to 30 %, no word). The copy is now an NMOS gate near 0.45 V, where the NMOS diode works from 0.45 to 0.8 V, and its only diffusion on the held node is an n-diffusion in the substrate, so leakage can only lower the held copy.
+
+Bias monitor draining READY at power-up
+---------------------------------------
+With the ABSENT pull-down taken from the held gate, ABSENT floated for the 0.7 ms that the held copy takes to follow the bias up, leaked high and held READY down. The hold then ended about 1.4 ms after IREF came up in place of 1 ms, and the first burst of the word came out 279 us late (chain_powerup, word at 0.75 ms, tt_027C_1v80). ABSENT is now pulled down by a live NG unit, and T_up is 89.7 us in the same run.
+
+Chain decks that paid the carrier step before the word
+------------------------------------------------------
+The power-up decks ran at a maximum step of 0.2 us from 0 to 8 or 9 ms, with the word at 3 or 4.5 ms. The step after a breakpoint falls to a tenth of the breakpoint spacing, and each 100 ns edge of the four correlator clocks sets two breakpoints, which doubled the points of a run (101,512 points for 9.5 ms at tt_027C_1v80). The decks now set minbreak to 0.5 us, which merges each pair of clock breakpoints and keeps the word's 1 us edges, and a maximum step of 2 us. On the carrier the step is set by the truncation error, with trtol at 1, where ngspice holds it when XSPICE devices are present. The deck of today's power-up bench, word at 3 ms, gives with the new step T_up of 90.5, 80.1 and 102.9 us and T_tail of 94.0, 103.5 and 81.0 us at tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, against 88.0, 78.1 and 99.8 us and 96.9, 106.4 and 84.2 us at 0.2 us, with one wake and none early at every corner. With set xtrtol=7 the same deck missed all five bursts at tt_027C_1v80, so trtol stays at 1. The power-up words now start 0.65 ms after IREF is up (first carrier 1.15 ms after), the losses of IREF start from the operating point and their words start 0.6 ms after IREF returns, and every deck stops 4.75 ms after the word's start, 1 ms after the last carrier and past the last possible wake.
+
+Run past its stop time with merged breakpoints
+----------------------------------------------
+With minbreak at 0.5 us chain_iref_step stopped at 5.64062 ms, past its stop of 5.625 ms, on "Timestep too small ... timestep = 0" at the three corners. The stop fell on a clock edge, and the run went on to the next clock edge and failed there, which fits the XSPICE rule that drops every breakpoint within minbreak of the present time, the stop's own included. The decks then stopped 3 us short of a clock edge. Since the clocks became sines (next note) they set no breakpoint, and the decks stop 4.75 ms after the word's start, on a clock edge, with no failure at tt_027C_1v80.
+
+Correlator clocks as sines
+--------------------------
+Each corner of a clock pulse is a breakpoint, after which ngspice takes one tenth of the step and builds it up again, so the 100 ns edges of the four correlator clocks cost about a fifth of the points of every chain run, and minbreak could merge only the two corners of one edge. The clock of benches/stimulus.spice is now a sine behind the same 1 kOhm, phased so that its rise passes 0.7 VDDD, where the correlator's input bridge reads a one, at the time the pulse's edge passed it. chain_3mv at tt_027C_1v80 took 30,999 time points and 72.4 s of analysis with pulse clocks and 24,210 points and 50.7 s with sines, with the input peak at 2.981 and 2.980 mV, ENV - REF 19.06 and 19.03 mV, T_up 87.3 and 87.3 us and T_tail 96.8 and 96.8 us, and the four correlators woke 0.15 us after their clock's rising edge as before. A run of every chain bench at tt_027C_1v80 with the sine clocks met every row, and chain_iref_slow took 74 s against 221 s with pulse clocks and minbreak (the first run one of eight at once, the second one of two).
+
