@@ -4,7 +4,7 @@ bourn-wake is an always-on 125 kHz wake-up receiver for wearable and implant SoC
 A centre-tapped pickup coil outside the core receives an on-off-keyed field.
 A two-stage current-bleeding amplifier, an envelope detector and a continuous-time slicer turn the field into DATA, and a correlator pulses WAKE once for each 16-chip wake word at 4 kb/s.
 The RANGE pin selects high gain for weak fields (3 mV peak at the coil) and low gain for strong near fields (up to 300 mV), where the coil's ringing tail would otherwise add false chips.
-The analog supply current in high range is 0.426 uA at tt_027C_1v80 (chain_idle, extracted amplifier), against a limit of 0.6 uA.
+The analog supply current in high range is 0.381 uA at tt_027C_1v80 (chain_idle, extracted amplifier), against a limit of 0.6 uA.
 
 ```
    coil (off chip, Q 20, 225 pF)
@@ -30,12 +30,12 @@ Corners are tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, and mismatch rows use f
 | wake_tt, wake_3mv: wakes at 3 mV, high range | exactly 1 at tt, at least 1 | 1 | 1 | 1 | chain_3mv |
 | wake_once_300mv: wakes at 300 mV, low range | exactly 1 | 1 | 1 | 1 | chain_300mv |
 | gain_high: carrier gain at 125 kHz, high range | 26 to 32 dB | 29.13 | 30.01 | 28.09 | amp_ac |
-| gain_high_mismatch: 20 samples | 26 to 32 dB | 28.21 to 31.33 | | | amp_ac |
+| gain_high_mismatch: 20 samples | 26 to 32 dB | 27.99 to 31.61 | | | amp_ac |
 | gain_step: step between ranges | 18 to 22 dB | 19.50 | 19.22 | 19.77 | amp_ac |
 | noise: input-referred at 125 kHz | 400 nV/rtHz at most | 244 | 221 | 281 | amp_noise |
-| current: VDDA, high range, idle | 0.6 uA at most | 0.426 | | | chain_idle |
-| slicer_offset: sigma of 30 samples | 4 mV at most | 1.15 | | | slicer_offset |
-| gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 28.21 to 31.33 | 29.09 to 32.24 | 27.19 to 30.10 | amp_ac, missed (pending) |
+| current: VDDA, high range, idle | 0.6 uA at most | 0.381 | | | chain_idle |
+| slicer_offset: sigma of 30 samples | 4 mV at most | 1.02 | | | slicer_offset |
+| gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 27.99 to 31.61 | 28.85 to 32.61 | 27.00 to 30.32 | amp_ac, missed (pending) |
 | model_agreement: model gain against the transistors at 125 kHz, worst of both ranges | 1 dB at most | 0.33 | 0.33 | 0.33 | model (model) |
 | model_gain_high: model gain at 125 kHz, high range | 26 to 32 dB | 29.46 | 30.33 | 28.42 | model (model) |
 | missed_wakes_2mv (stretch): 1000 words at 2 mV with input noise | 1 % at most | 0 | | | model_wake (model) |
@@ -54,21 +54,24 @@ The project adds its own rows, from the design review.
 | range_toggle_idle: DATA edges as RANGE toggles while idle | 0 | 0 | 0 | 0 | range_toggle |
 | range_toggle_wake: wakes just after a range change | exactly 1 | 1 | 1 | 1 | range_toggle |
 | burst_recovery_wake: wakes 0.5 ms after a 300 mV burst, high range | exactly 1 | 1 | 1 | 1 | burst_recovery |
-| idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 1.79 to 8.40 | | | det_slicer_offset |
+| idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 2.09 to 7.74 | | | det_slicer_offset |
 | wake_3mv_mismatch: wakes at 3 mV, 8 samples | exactly 1 | 1 in every sample | | | chain_3mv |
 | supply_step_idle: DATA edges as idle VDDA steps 50 mV each way in 1 us | 0 | 0 | 0 | 0 | supply_step |
-| powerup_wake, powerup_early: wakes for the word, and before it, after VDDA, VDDD and IREF ramp up together | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
+| powerup_wake, powerup_early: wakes for the word 1.15 ms after VDDA, VDDD and IREF ramp up together, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
 | iref_late_wake, iref_late_early: the same with IREF 1 ms late | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_late |
-| iref_drop_idle: DATA edges from a 1 ms loss of IREF until the word | 0 | 0 | 0 | 0 | chain_iref_drop |
-| iref_drop_wake, iref_drop_early: wakes for the word 1 ms after IREF returns, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_drop |
+| iref_step_idle, iref_step_wake, iref_step_early: DATA edges from a fall of IREF to zero in 10 us until the word, wakes for the word 1.1 ms after IREF returns, and before it | 0, exactly 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | chain_iref_step |
+| iref_drop_idle, iref_drop_wake, iref_drop_early: the same for a linear fall over 1 ms | 0, exactly 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | chain_iref_drop |
+| iref_slow_idle, iref_slow_wake, iref_slow_early: the same for a linear fall over 10 ms | 0, exactly 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | chain_iref_slow |
+| iref_partial_idle, iref_partial_wake, iref_partial_early: the same for a drop to 30 % held 1 ms | 0, exactly 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | chain_iref_partial |
 
 The model rows compare the Verilog-A model, fitted at each corner to the extracted amplifier and the schematic bias block, detector and slicer, with the transistors. The logic rows run at one corner, since no analog corner bears on them, and the flow times the correlator at ss_100C_1v60 and ff_n40C_1v95, the kit's Liberty corners nearest the supply range.
 
-Five planted faults are caught. fault_bleed_unit (the stage-1 bleed cascode of one side left off its output) moves gain_high to 23.3 dB at ff, and fault_bleed_model, the same patch, moves the model's model_gain_high to 24.2 dB at ff. fault_slicer (the slicer input pair at a tenth of its size) gives a sigma of 8.50 mV, fault_correlator (the history fed from the first synchroniser flop) gives 5,017 failed checks in logic_bench, and the layout fault of signoff/carrier_amp.toml is refused by LVS.
+Five planted faults are caught. fault_bleed_unit (the stage-1 bleed cascode of one side left off its output) moves gain_high to 23.3 dB at ff, and fault_bleed_model, the same patch, moves the model's model_gain_high to 24.2 dB at ff. fault_slicer (the slicer input pair at a tenth of its size) gives a sigma of 6.36 mV, fault_correlator (the history fed from the first synchroniser flop) gives 5,017 failed checks in logic_bench, and the layout fault of signoff/carrier_amp.toml is refused by LVS.
 signoff/carrier_amp.toml ends SIGNOFF PASS, with amp_gain_high met on the drawn amplifier alone.
 
 Each wake count is the one farthest from one among four correlators clocked a quarter clock period apart from the same SLICE, so every sampling phase is covered.
-Every chain bench loads the DATA pin with 1 pF.
+Every chain bench loads the DATA pin with 1 pF, and the four correlator clocks are sines behind 1 kOhm whose rise passes the correlator input's upper threshold where a pulse edge would (doc/failures.rst).
+The mismatch rows draw other values than in the first release at the same seeds, because the bias block and the slicer gained and lost devices, so their ranges moved although no matched device changed.
 
 ## Datasheet
 
@@ -85,11 +88,11 @@ Its figures beyond the rows above come from make targets outside CI, with nomina
 | gain at 125 kHz, low range | 9.63 dB | 10.78 dB | 8.32 dB | make gain-plot (amp_sweep) |
 | upper -3 dB frequency, high range | 181 kHz | 182 kHz | 171 kHz | make gain-plot (amp_sweep) |
 | input-referred noise, schematic amplifier | 247 nV/rtHz | 224 nV/rtHz | 285 nV/rtHz | make noise (amp_noise) |
-| analog current, idle, high range | 0.426 uA | 0.424 uA | 0.458 uA | make current (chain_idle) |
-| analog current, idle, low range | 0.618 uA | 0.615 uA | 0.650 uA | make current (chain_idle_low) |
+| analog current, idle, high range | 0.381 uA | 0.379 uA | 0.413 uA | make current (chain_idle) |
+| analog current, idle, low range | 0.617 uA | 0.613 uA | 0.649 uA | make current (chain_idle_low) |
 | idle VDDA steps run with no DATA edge, 1 us edges | +-180 mV | +360 mV | -360 mV | make supply-steps (supply_step) |
-| earliest word start that wakes after the supplies ramp, IREF with them (0.5 to 2 ms run) | 0.5 ms | 0.5 ms | 0.5 ms | make powerup-start (chain_powerup) |
-| the same with IREF 1 ms late | 1.5 ms | 1.0 ms | 1.5 ms | make powerup-start (chain_iref_late) |
+| earliest word start that wakes after the supplies ramp, IREF with them (0.5 to 2 ms run, first-release bias monitor) | 0.5 ms | 0.5 ms | 0.5 ms | make powerup-start (chain_powerup) |
+| the same with IREF 1 ms late (first-release bias monitor) | 1.5 ms | 1.0 ms | 1.5 ms | make powerup-start (chain_iref_late) |
 
 The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and slicer hold 14,407 um2 of device area together (`make device-area`), most of it MIM capacitors.
 
@@ -100,10 +103,10 @@ The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and s
 | bias | cells/bias.spice | self-cascode NMOS and PMOS mirrors from IREF, one reference current into each block, VCM from a copy of the stage-1 pair over a copy of a tail unit, the RANGE-switched detector current |
 | carrier_amp | cells/carrier_amp.spice, cells/amp_stage.spice, both written by cells/gen_carrier_amp.py; layout/carrier_amp.py | two current-bleeding stages with the interstage coupling and every mirror that sets the bleed ratio, drawn |
 | envelope_detector | cells/envelope_detector.spice | MIM and NMOS-resistor coupling, NMOS max follower on a hold capacitor, replica for REF whose gate takes supply steps from VDDA as the follower gates do |
-| slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up or returns, and the DATA pin buffer |
+| slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up or returns, a bias monitor that starts the hold once the reference current falls below 3/4 of its held level at any rate of fall, and the DATA pin buffer |
 | wake_rx | cells/wake_rx.spice | the analog top level, which only connects the four blocks |
 | correlator | rtl/correlator.sv | two-flop synchroniser on SLICE, 61-sample history, one-error match of the word 0011 0101 0110 1100, 16-cycle hold-off |
-| model | model/wake_chain.va, model/wake_rx_model.spice | Verilog-A model of the amplifier, detector and slicer, with parameters fitted at each corner by model/model_bench.py |
+| model | model/wake_chain.va, model/wake_rx_model.spice | Verilog-A model of the amplifier, detector and slicer, on the carrier and at baseband, with parameters fitted at each corner by model/model_bench.py |
 
 | Pin | Direction | Function |
 | --- | --- | --- |
@@ -140,6 +143,7 @@ make test    # the tests (pytest)
 `make tables` sweeps the gm/ID tables into build/gmid/, from which the scripts in sizing/ give the device sizes.
 `make model` compiles the Verilog-A model into build/model/wake_chain.osdi (part of `make all`).
 `make logic` runs the correlator's testbench and reset test in Icarus, and `make flow` takes the correlator through the stock OpenROAD flow on sky130_fd_sc_hd into build/flow.
+`make model-blocks` fits the model's detector and slicer at the three corners and compares the detector with the transistors, which the CI bench model leaves to model_wake at tt_027C_1v80, and `make cosim-stress` runs 24 model_wake decks over nudged parameters and seeds, each of which must reach its end.
 `make sensitivity` sends 200 words at each peak from 1 to 4 mV through the model with input noise and redraws doc/sensitivity.png, and `make false-wakes` runs 10 s of noise alone through it (model/records.toml, outside CI, JOBS decks at once).
 
 The datasheet's runs are make targets outside CI, and several run benches of datasheet/datasheet.toml, which includes signoff/wake.toml and adds benches that no row needs.
@@ -170,6 +174,10 @@ signoff/wake.toml (kind models) includes signoff/wake.limits.toml, the specifica
 signoff/carrier_amp.toml (kind analog) includes signoff/carrier_amp.limits.toml and judges the drawn amplifier alone.
 Every bench is a plain ngspice deck in benches/, and each figure names its netlist.
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons and best figures.
+
+A clean clone's `.ci/run` (build, tests, both configurations) took 14 min 8 s on eight cores and 94.6 core-minutes of processor time (user 5,482 s and system 193 s, from /usr/bin/time), against an aim of 80 core-minutes that it misses.
+The power-up decks take the largest share: with no reference current the bias lines float and the solver takes steps of a few nanoseconds, so chain_iref_late spends about 150 s at tt_027C_1v80 before IREF arrives, and chain_powerup and chain_iref_late together took about a third of the summed run time of the benches (run folders of that CI run).
+Each word on transistors costs about 60 s, because the 125 kHz carrier needs 0.2 us steps through the coil's tank (doc/failures.rst).
 
 ## Documents
 
