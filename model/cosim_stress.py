@@ -3,7 +3,6 @@
 without a step of no length at the correlator."""
 
 import argparse
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -61,15 +60,7 @@ def main():
     try:
         if arguments.sets < 1 or arguments.words < 1 or jobs < 1:
             raise FitError("need at least one set, one word and one job")
-        directory, header, netlist = parameters.signoff_paths()
-        vdd, vddd = parameters.vdd(), float(os.environ.get("SIGNOFF_VDDD", "nan"))
-        if not math.isfinite(vddd):
-            raise SimulationError("SIGNOFF_VDDD is not set")
-        parameters.write_spiceinit(directory)
-        amplifier = parameters.amplifier(directory, header, netlist)
-        detector, _ = parameters.detector(directory, header, netlist, amplifier["model_high_db"])
-        slicer = parameters.slicer(directory, header, netlist)
-        fitted = (amplifier, detector, slicer)
+        directory, vdd, vddd, *fitted = model_wake.fitted_blocks()
 
         with ThreadPoolExecutor(jobs) as pool:
             results = list(pool.map(lambda index: stress_deck(directory, index, arguments.words, 2e-3,

@@ -49,6 +49,19 @@ def check_resolution(stop):
         raise FitError(f"a deck of {stop:g} s is too long for breakpoints {MIN_BREAK:g} s apart")
 
 
+def fitted_blocks():
+    """Run folder, supplies and the three blocks' parameters, fitted from block simulations at the corner."""
+    directory, header, netlist = parameters.signoff_paths()
+    vdd, vddd = parameters.vdd(), float(os.environ.get("SIGNOFF_VDDD", "nan"))
+    if not math.isfinite(vddd):
+        raise SimulationError("SIGNOFF_VDDD is not set")
+    parameters.write_spiceinit(directory)
+    amplifier = parameters.amplifier(directory, header, netlist)
+    detector, _ = parameters.detector(directory, header, netlist, amplifier["model_high_db"])
+    slicer = parameters.slicer(directory, header, netlist)
+    return directory, vdd, vddd, amplifier, detector, slicer
+
+
 def word_starts(first_index, words):
     """Start times of words first_index .. first_index + words - 1 within one deck, phases continuing across decks."""
     offset = (first_index % 8) * PERIOD / 8
@@ -110,14 +123,7 @@ def main():
         peaks = [float(value.replace("m", "e-3")) for value in arguments.peaks.split(",")]
         if arguments.words < arguments.decks or arguments.decks < 1 or jobs < 1:
             raise FitError("need at least one deck, one job and a word a deck")
-        directory, header, netlist = parameters.signoff_paths()
-        vdd, vddd = parameters.vdd(), float(os.environ.get("SIGNOFF_VDDD", "nan"))
-        if not math.isfinite(vddd):
-            raise SimulationError("SIGNOFF_VDDD is not set")
-        parameters.write_spiceinit(directory)
-        amplifier = parameters.amplifier(directory, header, netlist)
-        detector, _ = parameters.detector(directory, header, netlist, amplifier["model_high_db"])
-        slicer = parameters.slicer(directory, header, netlist)
+        directory, vdd, vddd, amplifier, detector, slicer = fitted_blocks()
         cards = model_bench.model_cards(amplifier, detector, slicer)
         sigma = noise_sigma(amplifier["noise_nv"] * 1e-9, NOISE_STEP)
         print(f"noise_nv = {amplifier['noise_nv']:.6g}")
