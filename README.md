@@ -175,7 +175,7 @@ signoff/carrier_amp.toml (kind analog) includes signoff/carrier_amp.limits.toml 
 Every bench is a plain ngspice deck in benches/, and each figure names its netlist.
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons and best figures.
 
-A clean clone's `.ci/run` (build, tests, both configurations) took 14 min 8 s on eight cores and 94.6 core-minutes of processor time (user 5,482 s and system 193 s, from /usr/bin/time), against an aim of 80 core-minutes that it misses.
+A clean clone's `.ci/run` (build, tests, both configurations) took 14 min 40 s on eight cores and 99.0 core-minutes of processor time (user 5,730 s and system 209 s, from /usr/bin/time), and an earlier run of the same benches 14 min 8 s and 94.6 core-minutes, against an aim of 80 core-minutes that both miss.
 The power-up decks take the largest share: with no reference current the bias lines float and the solver takes steps of a few nanoseconds, so chain_iref_late spends about 150 s at tt_027C_1v80 before IREF arrives, and chain_powerup and chain_iref_late together took about a third of the summed run time of the benches (run folders of that CI run).
 Each word on transistors costs about 60 s, because the 125 kHz carrier needs 0.2 us steps through the coil's tank (doc/failures.rst).
 
