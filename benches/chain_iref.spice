@@ -22,7 +22,7 @@ xfield env word_field start={start} chip={chip}
 * The step is set by the truncation error, which the XSPICE devices hold at trtol = 1, so the
 * stretches with no carrier take 2 us steps and the carrier about 0.3 us (doc/failures.rst). A
 * minimum breakpoint spacing of 0.5 us keeps the word's 1 us edges apart.
-.options minbreak=0.5u
+.options minbreak=0.5u klu
 .tran 2u {stop} 0 2u
 .control
 save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)

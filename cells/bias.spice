@@ -45,6 +45,13 @@ XMV1 VCM VCM VM1 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd
 XMV2A VM1 VM1 VM2 VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail-unit density, 5 nA on 0.5/40
 XMV2B VM2 VM1 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, the models end at L = 20
 
+* common-mode damping of the coil
+* Without bias nothing damps the resonance of the coil's inductance with the input capacitance in
+* common mode (near 40 MHz, 10 MOhm peak at VCM). The series RC holds that peak near R with no DC
+* current, and the solver no longer takes nanosecond steps while IREF is absent.
+XRV VCM VD VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, about the resonance's sqrt(L/C)
+XCV VD VSS sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 mf=1 $ 0.5 pF, a short at 40 MHz and 2.5 MOhm at 125 kHz
+
 * estimated wire loads, removed once drawn
 CW2 PG VSS 5f
 CW3 NS0 VSS 1f
@@ -53,4 +60,5 @@ CW5 VM1 VSS 1f
 CW6 PD3 VSS 1f
 CW8 PE3 VSS 1f
 CW7 VM2 VSS 1f
+CW9 VD VSS 2f
 .ends bias
