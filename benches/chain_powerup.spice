@@ -23,7 +23,10 @@ xfield env word_field start={start} chip={chip}
 * The step is set by the truncation error, which the XSPICE devices hold at trtol = 1, so the
 * stretches with no carrier take 2 us steps and the carrier about 0.3 us (doc/failures.rst). A
 * minimum breakpoint spacing of 0.5 us keeps the word's 1 us edges apart.
-.options minbreak=0.5u
+* With the supplies near 0 V and no bias, the extracted amplifier's coupled nodes move a few uV
+* between Newton iterations, so with the default vntol of 1 uV the first microsecond of the ramp
+* took steps of 0.2 ns at about 24 iterations each. vntol is 10 uV here (doc/failures.rst).
+.options minbreak=0.5u vntol=10u
 .tran 2u {stop} 0 2u
 .control
 save v(env) v(data) v(wake0) v(wake1) v(wake2) v(wake3)

@@ -51,7 +51,7 @@ Pins
      - coil terminals, biased through the coil from VCM
    * - VCM
      - analog output
-     - common-mode bias for the coil's centre tap
+     - common-mode bias for the coil's centre tap, damped on chip by a series RC
    * - IREF
      - analog input
      - 20 nA reference current, sourced into the pin from VDDA
@@ -662,10 +662,10 @@ Device area leaves out spacing, wells, taps and wiring, so a drawn block will be
      - 16,900 um2 (107.8 x 156.8 um)
      - drawn, carrier_amp.area_um2 of ``signoff run signoff/carrier_amp.toml``
    * - bias
-     - 437 um2
-     - 0
-     - 0
-     - 437 um2
+     - 436 um2
+     - 253 um2
+     - 70 um2
+     - 759 um2
      - device area, schematic
    * - envelope_detector
      - 350 um2
@@ -674,13 +674,13 @@ Device area leaves out spacing, wells, taps and wiring, so a drawn block will be
      - 5,375 um2
      - device area, schematic
    * - slicer
-     - 2,035 um2
+     - 2,062 um2
      - 6,278 um2
      - 281 um2
-     - 8,594 um2
+     - 8,620 um2
      - device area, schematic
 
-The three blocks hold 14,407 um2 of device area together, and the MIM capacitors take most of the area of the detector and the slicer (the 4 pF hold capacitors, the 5 pF averaging capacitor and the 4 pF peak hold).
+The three blocks hold 14,754 um2 of device area together, and the MIM capacitors take most of the area of the detector and the slicer (the 4 pF hold capacitors, the 5 pF averaging capacitor and the 4 pF peak hold).
 The correlator is placed with the standard cells and is not counted here.
 
 Layout

@@ -94,13 +94,13 @@ Its figures beyond the rows above come from make targets outside CI, with nomina
 | earliest word start that wakes after the supplies ramp, IREF with them (0.5 to 2 ms run, first-release bias monitor) | 0.5 ms | 0.5 ms | 0.5 ms | make powerup-start (chain_powerup) |
 | the same with IREF 1 ms late (first-release bias monitor) | 1.5 ms | 1.0 ms | 1.5 ms | make powerup-start (chain_iref_late) |
 
-The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and slicer hold 14,407 um2 of device area together (`make device-area`), most of it MIM capacitors.
+The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and slicer hold 14,754 um2 of device area together (`make device-area`), most of it MIM capacitors.
 
 ## Blocks and pins
 
 | Block | File | Function |
 | --- | --- | --- |
-| bias | cells/bias.spice | self-cascode NMOS and PMOS mirrors from IREF, one reference current into each block, VCM from a copy of the stage-1 pair over a copy of a tail unit, the RANGE-switched detector current |
+| bias | cells/bias.spice | self-cascode NMOS and PMOS mirrors from IREF, one reference current into each block, VCM from a copy of the stage-1 pair over a copy of a tail unit with a series RC that damps the coil in common mode, the RANGE-switched detector current |
 | carrier_amp | cells/carrier_amp.spice, cells/amp_stage.spice, both written by cells/gen_carrier_amp.py; layout/carrier_amp.py | two current-bleeding stages with the interstage coupling and every mirror that sets the bleed ratio, drawn |
 | envelope_detector | cells/envelope_detector.spice | MIM and NMOS-resistor coupling, NMOS max follower on a hold capacitor, replica for REF whose gate takes supply steps from VDDA as the follower gates do |
 | slicer | cells/slicer.spice | threshold REF + delta + k (avg(ENV) - REF) with k = 1/4, PMOS-input comparator, current-limited output SLICE, a tail cut that pulls SLICE low once ENV falls about 15 mV below its held peak, a bias-good hold that keeps SLICE low and AVG at REF until about 1 ms after the bias is up or returns, a bias monitor that starts the hold once the reference current falls below 3/4 of its held level at any rate of fall, and the DATA pin buffer |
