@@ -588,19 +588,19 @@ doc/model.rst gives the equations, the fits and the parameters.
      - ss_000C_1v62
      - ff_070C_1v98
    * - model gain at 125 kHz, high range
-     - 29.46 dB
-     - 30.33 dB
-     - 28.42 dB
+     - 29.50 dB
+     - 30.37 dB
+     - 28.46 dB
    * - model gain at 125 kHz, low range
-     - 9.81 dB
-     - 10.97 dB
-     - 8.49 dB
+     - 9.90 dB
+     - 11.07 dB
+     - 8.58 dB
    * - gain_error_db, worst of both ranges
-     - 0.33 dB
-     - 0.33 dB
-     - 0.33 dB
+     - 0.36 dB
+     - 0.37 dB
+     - 0.37 dB
 
-The model reads 0.33 dB high in both ranges, because the transistor amplifier's gain droops by about 0.7 dB inside the band, which a band-pass of two corners cannot follow.
+The model reads 0.26 to 0.37 dB high in both ranges, because the transistor amplifier's gain droops by about 0.7 dB inside the band, which a band-pass of two corners cannot follow.
 
 Supply steps
 ------------

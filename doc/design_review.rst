@@ -84,7 +84,7 @@ Figures are from ``signoff run signoff/wake.toml``, with the carrier amplifier e
      - The 1000-word model run took about 15 minutes on one core.
      - moderate
      - Eight decks of 125 words saving only DATA and WAKE, with seeded noise sized from .noise.
-     - model_wake runs the 1000 words as eight decks of 125 side by side, saving only DATA and WAKE. It now runs a baseband form of the model, whose amplifier and detector take the carrier's complex amplitude, with noise as two seeded trrandom sources in phase and in quadrature sized from the same .noise density, so the decks step at 4 us and need not resolve the carrier (doc/model.rst). It took 733 s of processor time at tt_027C_1v80 on two cores, against about 22 core-minutes for the carrier form, and missed_wakes_2mv reads 0 % (row met, stretch). A clean-clone CI run now takes 14 to 15 minutes on eight cores and 95 to 99 core-minutes (README).
+     - model_wake runs the 1000 words as eight decks of 125 side by side, saving only DATA and WAKE. It now runs a baseband form of the model, whose amplifier and detector take the carrier's complex amplitude, with noise as two seeded trrandom sources in phase and in quadrature sized from the same .noise density, so the decks step at 4 us and need not resolve the carrier (doc/model.rst). It took 733 s of processor time at tt_027C_1v80 on two cores, against about 22 core-minutes for the carrier form, and missed_wakes_2mv reads 0 % (row met, stretch). A clean-clone CI run took 14 to 15 minutes on eight cores and 95 to 99 core-minutes before VCM was damped, and 32 min 45 s and 208 core-minutes after it on a machine that runs chain_3mv about three times slower (README).
 
 Headroom
 --------

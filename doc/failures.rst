@@ -313,8 +313,8 @@ Each corner of a clock pulse is a breakpoint, after which ngspice takes one tent
 
 Coil common mode ringing while IREF was absent
 ----------------------------------------------
-chain_iref_late spent 40,600 of its 51,671 time points between 0.1 and 0.3 ms, at steps of 3 to 8 ns, and took 492 s of processor time at tt_027C_1v80, 332 s of it in the first 0.4 ms. Raising gmin, a 1 GOhm pull-down on the replica gate, KLU and a trickle of 0.5 nA into IREF changed little, and Gear integration cut the points but not the Newton iterations. A 10 GOhm shunt on every node (rshunt) cut the same stretch from 161 s to 4 s, and a run without the carrier amplifier took 1.5 s, so the cause was a node near the amplifier's inputs that nothing loaded. The coil's inductance resonates in common mode with the capacitance at INP, INN and VCM near 40 MHz. With no bias only junction leakage loads VCM, and an AC run at VCM gave a 10 MOhm peak at 41.8 MHz with IREF at zero (3.6 MOhm at 39.9 MHz with IREF at 20 nA). The trapezoidal rule rang on that mode, and the step stayed near a tenth of its period. The bias block now loads VCM with 200 kOhm of res_high_po in series with a 0.5 pF MIM capacitor, which holds the peak near 200 kOhm in both states and draws no DC current. chain_iref_late at tt_027C_1v80 then took 12,303 points and 276 s, with T_up 90.042 against 90.032 us and T_tail 91.902 against 91.895 us, and chain_powerup 310 s against 376 s, with T_up 89.996 against 89.830 us. The IREF-loss decks now use KLU as the carrier benches do. Their wake counts held, and T_up at tt_027C_1v80 moved by 0.01 us.
+chain_iref_late spent 40,600 of its 51,671 time points between 0.1 and 0.3 ms, at steps of 3 to 8 ns, and took 492 s of processor time at tt_027C_1v80, 332 s of it in the first 0.4 ms. Raising gmin, a 1 GOhm pull-down on the replica gate, KLU and a trickle of 0.5 nA into IREF changed little, and Gear integration cut the points but not the Newton iterations. A 10 GOhm shunt on every node (rshunt) cut the same stretch from 161 s to 4 s, and a run without the carrier amplifier took 1.5 s, so the cause was a node near the amplifier's inputs that nothing loaded. The coil's inductance resonates in common mode with the capacitance at INP, INN and VCM near 40 MHz. With no bias only junction leakage loads VCM, and an AC run at VCM gave a 10 MOhm peak at 41.8 MHz with IREF at zero (3.6 MOhm at 39.9 MHz with IREF at 20 nA). The trapezoidal rule rang on that mode, and the step stayed near a tenth of its period. The bias block now loads VCM with 200 kOhm of res_high_po in series with a 0.5 pF MIM capacitor, which holds the peak near 200 kOhm in both states and draws no DC current. chain_iref_late at tt_027C_1v80 then took 12,303 points and 276 s, with T_up 90.042 against 90.032 us and T_tail 91.902 against 91.895 us, and chain_powerup 310 s against 376 s, with T_up 89.996 against 89.830 us. At ss_000C_1v62 and ff_070C_1v98 T_up and T_tail of both decks moved by 0.07 us at most, and chain_iref_late at ss_000C_1v62, which had not finished within sign-off's 30 minutes before the change, finished in both clean-clone CI runs after it. The IREF-loss decks now use KLU as the carrier benches do. Their wake counts held, and T_up at tt_027C_1v80 moved by 0.01 us.
 
 Unconverged steps at the start of the supply ramp
 -------------------------------------------------
-With VCM damped, the power-up decks still spent about 100 s in the first microsecond of the supply ramp, at steps of 0.2 ns with about 24 Newton iterations each. Runs of the first 20 us showed that it needs the extracted amplifier's coupling capacitors between signal nets together with the trtol of 1 that the correlators' XSPICE devices impose. With the supplies a few mV up and no device conducting, the nodes coupled through those capacitors move a few uV between iterations, more than the default vntol of 1 uV. With vntol at 10 uV the first 0.3 us took 576 iterations against 9,543, and the power-up decks set it. chain_powerup took 170 s and chain_iref_late 176 s at tt_027C_1v80, with T_up 90.078 and 90.090 us and T_tail 91.859 and 91.857 us, against 89.996 and 90.042 us and 91.904 and 91.902 us at the default. The IREF-loss decks start from the operating point, and a vntol of 10 uV gave them no saving, so they keep the default. The run times here come from single runs on one machine, whose speed varied by about 30 % from run to run with the same deck.
+With VCM damped, the power-up decks still spent about 100 s in the first microsecond of the supply ramp, at steps of 0.2 ns with about 24 Newton iterations each. Runs of the first 20 us showed that it needs the extracted amplifier's coupling capacitors between signal nets together with the trtol of 1 that the correlators' XSPICE devices impose. With the supplies a few mV up and no device conducting, the nodes coupled through those capacitors move a few uV between iterations, more than the default vntol of 1 uV. With vntol at 10 uV the first 0.3 us took 576 iterations against 9,543, and the power-up decks set it. chain_powerup took 170 s and chain_iref_late 176 s at tt_027C_1v80, with T_up 90.078 and 90.090 us and T_tail 91.859 and 91.857 us, against 89.996 and 90.042 us and 91.904 and 91.902 us at the default. In clean-clone CI runs with and without it, T_up and T_tail of both decks at ss_000C_1v62 and ff_070C_1v98 moved by 0.05 us at most, with one wake and none early at every corner. The IREF-loss decks start from the operating point, and a vntol of 10 uV gave them no saving, so they keep the default. The run times here come from single runs on one machine, whose speed varied by about 30 % from run to run with the same deck.

@@ -74,47 +74,47 @@ From ``make model-blocks`` (model_bench.py --blocks) at the three corners (model
      - ss_000C_1v62
      - ff_070C_1v98
    * - model gain at 125 kHz, high range (dB)
-     - 29.46
-     - 30.33
-     - 28.42
+     - 29.50
+     - 30.37
+     - 28.46
    * - baseband form against the carrier form at 125 kHz (dB)
-     - 0.002
-     - 0.002
+     - 0.001
+     - 0.001
      - 0.002
    * - transistor gain at 125 kHz, high range (dB)
      - 29.13
      - 30.00
      - 28.09
    * - model gain at 125 kHz, low range (dB)
-     - 9.81
-     - 10.97
-     - 8.49
+     - 9.90
+     - 11.07
+     - 8.58
    * - transistor gain at 125 kHz, low range (dB)
      - 9.63
      - 10.78
      - 8.32
    * - gain_error_db, worst of both ranges (limit 1 dB)
-     - 0.33
-     - 0.33
-     - 0.33
+     - 0.36
+     - 0.37
+     - 0.37
    * - rms error of the band-pass fit, high range (dB)
-     - 0.24
-     - 0.24
-     - 0.23
+     - 0.27
+     - 0.27
+     - 0.26
    * - ENV - REF at 3 mV, carrier form, baseband form and transistors (mV)
-     - 18.7, 18.6, 18.8
-     - 25.8, 25.6, 26.0
+     - 18.8, 18.6, 18.8
+     - 25.9, 25.7, 26.0
      - 11.7, 11.7, 11.9
    * - ENV - REF at 2 mV, carrier form, baseband form and transistors (mV)
-     - 7.84, 7.81, 7.46
-     - 10.9, 10.9, 10.3
-     - 4.99, 5.00, 4.85
+     - 7.86, 7.82, 7.46
+     - 11.0, 10.9, 10.3
+     - 4.98, 4.99, 4.83
    * - worst error of the detector conversion over 0.5 to 6 mV (%)
-     - 6.2
-     - 6.2
+     - 6.3
+     - 6.3
      - 6.6
 
-The gain error is the same at every corner because the transistor amplifier's gain droops by about 0.7 dB between 3 and 56 kHz, well inside the band (model/decks/amp.sp at tt_027C_1v80), which a band-pass of two corners cannot follow, so the fit leaves the model about 0.33 dB high at 125 kHz.
+The gain error is the same at every corner because the transistor amplifier's gain droops by about 0.7 dB between 3 and 56 kHz, well inside the band (model/decks/amp.sp at tt_027C_1v80), which a band-pass of two corners cannot follow, so the fit leaves the model about 0.37 dB high at 125 kHz.
 
 Under the planted fault fault_bleed_model (the stage-1 bleed cascode of side P left off its output, the patch of fault_bleed_unit), the model follows the transistors down: model_gain_high_db is 25.24, 26.04 and 24.22 dB at tt, ss and ff against 24.44, 25.25 and 23.35 dB on the transistors, so the row model_gain_high fails at tt and ff (the faulty copy's ``model`` bench, run by sign-off's fault check).
 
@@ -127,21 +127,21 @@ Under the planted fault fault_bleed_model (the stage-1 bleed cascode of side P l
      - ss_000C_1v62
      - ff_070C_1v98
    * - low corner, high range (Hz)
-     - 332
-     - 305
-     - 355
-   * - high corner (two poles), high range (kHz)
-     - 320
-     - 323
+     - 330
      - 303
+     - 354
+   * - high corner (two poles), high range (kHz)
+     - 328
+     - 332
+     - 310
    * - input noise at INP - INN (nV/rtHz)
      - 244
      - 221
      - 281
    * - detector charge, discharge time constant (us)
-     - 15.6, 22.5
+     - 15.6, 22.4
      - 15.0, 24.2
-     - 16.7, 21.2
+     - 16.7, 21.1
    * - slicer delta against AVG (mV)
      - 5.14
      - 5.42
@@ -157,14 +157,14 @@ Under the planted fault fault_bleed_model (the stage-1 bleed cascode of side P l
    * - tail cut step (mV)
      - 17.3
      - 16.9
-     - 17.9
+     - 17.8
    * - peak release between 30 and 5 mV (mV/us)
      - 0.065
      - 0.046
      - 0.178
    * - slicer output rise, fall time constant (us)
      - 29.1, 56.7
-     - 28.5, 57.4
+     - 28.6, 57.3
      - 29.4, 54.6
 
 Note that k, fitted on a 20 mV step, is about 0.18, below the 1/4 that the averaging ladder's unit count gives. An earlier form of the slicer deck, which held ENV 60 mV above REF, gave 0.11 at tt_027C_1v80, so k falls as ENV rises, as the ladder's MOS resistors would make it. The model takes k as a constant, fitted near the levels of ENV - REF that words at 2 to 4 mV reach.

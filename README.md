@@ -30,14 +30,14 @@ Corners are tt_027C_1v80, ss_000C_1v62 and ff_070C_1v98, and mismatch rows use f
 | wake_tt, wake_3mv: wakes at 3 mV, high range | exactly 1 at tt, at least 1 | 1 | 1 | 1 | chain_3mv |
 | wake_once_300mv: wakes at 300 mV, low range | exactly 1 | 1 | 1 | 1 | chain_300mv |
 | gain_high: carrier gain at 125 kHz, high range | 26 to 32 dB | 29.13 | 30.01 | 28.09 | amp_ac |
-| gain_high_mismatch: 20 samples | 26 to 32 dB | 27.99 to 31.61 | | | amp_ac |
+| gain_high_mismatch: 20 samples | 26 to 32 dB | 27.78 to 30.75 | | | amp_ac |
 | gain_step: step between ranges | 18 to 22 dB | 19.50 | 19.22 | 19.77 | amp_ac |
 | noise: input-referred at 125 kHz | 400 nV/rtHz at most | 244 | 221 | 281 | amp_noise |
 | current: VDDA, high range, idle | 0.6 uA at most | 0.381 | | | chain_idle |
-| slicer_offset: sigma of 30 samples | 4 mV at most | 1.02 | | | slicer_offset |
-| gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 27.99 to 31.61 | 28.85 to 32.61 | 27.00 to 30.32 | amp_ac, missed (pending) |
-| model_agreement: model gain against the transistors at 125 kHz, worst of both ranges | 1 dB at most | 0.33 | 0.33 | 0.33 | model (model) |
-| model_gain_high: model gain at 125 kHz, high range | 26 to 32 dB | 29.46 | 30.33 | 28.42 | model (model) |
+| slicer_offset: sigma of 30 samples | 4 mV at most | 1.26 | | | slicer_offset |
+| gain_spread (stretch): 20 samples a corner | 28 to 30 dB | 27.78 to 30.75 | 28.63 to 31.77 | 26.78 to 29.45 | amp_ac, missed (pending) |
+| model_agreement: model gain against the transistors at 125 kHz, worst of both ranges | 1 dB at most | 0.36 | 0.37 | 0.37 | model (model) |
+| model_gain_high: model gain at 125 kHz, high range | 26 to 32 dB | 29.50 | 30.37 | 28.46 | model (model) |
 | missed_wakes_2mv (stretch): 1000 words at 2 mV with input noise | 1 % at most | 0 | | | model_wake (model) |
 | logic_bench: failed checks against the reference model | 0 | 0 | | | logic_bench (Icarus) |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic_reset (Icarus) |
@@ -54,7 +54,7 @@ The project adds its own rows, from the design review.
 | range_toggle_idle: DATA edges as RANGE toggles while idle | 0 | 0 | 0 | 0 | range_toggle |
 | range_toggle_wake: wakes just after a range change | exactly 1 | 1 | 1 | 1 | range_toggle |
 | burst_recovery_wake: wakes 0.5 ms after a 300 mV burst, high range | exactly 1 | 1 | 1 | 1 | burst_recovery |
-| idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 2.09 to 7.74 | | | det_slicer_offset |
+| idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 2.32 to 7.14 | | | det_slicer_offset |
 | wake_3mv_mismatch: wakes at 3 mV, 8 samples | exactly 1 | 1 in every sample | | | chain_3mv |
 | supply_step_idle: DATA edges as idle VDDA steps 50 mV each way in 1 us | 0 | 0 | 0 | 0 | supply_step |
 | powerup_wake, powerup_early: wakes for the word 1.15 ms after VDDA, VDDD and IREF ramp up together, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
@@ -71,7 +71,7 @@ signoff/carrier_amp.toml ends SIGNOFF PASS, with amp_gain_high met on the drawn 
 
 Each wake count is the one farthest from one among four correlators clocked a quarter clock period apart from the same SLICE, so every sampling phase is covered.
 Every chain bench loads the DATA pin with 1 pF, and the four correlator clocks are sines behind 1 kOhm whose rise passes the correlator input's upper threshold where a pulse edge would (doc/failures.rst).
-The mismatch rows draw other values than in the first release at the same seeds, because the bias block and the slicer gained and lost devices, so their ranges moved although no matched device changed.
+The mismatch rows draw other values than in the first release at the same seeds, because the bias block and the slicer gained and lost devices (last, the resistor and capacitor that damp VCM), so their ranges moved although no matched device changed.
 
 ## Datasheet
 
@@ -175,9 +175,10 @@ signoff/carrier_amp.toml (kind analog) includes signoff/carrier_amp.limits.toml 
 Every bench is a plain ngspice deck in benches/, and each figure names its netlist.
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons and best figures.
 
-A clean clone's `.ci/run` (build, tests, both configurations) took 14 min 40 s on eight cores and 99.0 core-minutes of processor time (user 5,730 s and system 209 s, from /usr/bin/time), and an earlier run of the same benches 14 min 8 s and 94.6 core-minutes, against an aim of 80 core-minutes that both miss.
-The power-up decks take the largest share: with no reference current the bias lines float and the solver takes steps of a few nanoseconds, so chain_iref_late spends about 150 s at tt_027C_1v80 before IREF arrives, and chain_powerup and chain_iref_late together took about a third of the summed run time of the benches (run folders of that CI run).
-Each word on transistors costs about 60 s, because the 125 kHz carrier needs 0.2 us steps through the coil's tank (doc/failures.rst).
+A clean clone's `.ci/run` (build, tests, both configurations) took 32 min 45 s on eight cores and 208.0 core-minutes of processor time (user 12,263 s and system 218 s, from /usr/bin/time), against an aim of 80 core-minutes that it misses.
+The machine of that run is slower than the one on which a clean-clone run of the release before VCM was damped took 14 min 40 s and 99.0 core-minutes: chain_3mv at tt_027C_1v80 alone took 157 to 160 s of analysis there against 50.7 s (doc/failures.rst, "Correlator clocks as sines"), and model_wake 1,056 s against 733 s. Single runs of one deck on it varied by about 30 %.
+On that machine the circuit and decks before the damping took 492 and 922 s for chain_iref_late alone at tt_027C_1v80 and ff_070C_1v98, and did not finish within sign-off's 30 minutes at ss_000C_1v62, because the coil rang in common mode while IREF was absent (doc/failures.rst). With VCM damped and the power-up decks at a vntol of 10 uV, chain_iref_late takes 176 s alone at tt_027C_1v80 and 291 to 399 s inside the CI run, where up to 16 processes share the eight cores.
+The carrier benches now take the largest share, because each resolves the carrier at 0.2 us through the extracted amplifier, about 6.6 ms of processor time a time point (chain_3mv, 24,201 points at tt_027C_1v80), and the eleven chain_3mv runs took about 42 of the run's 214 summed wall-minutes of benches (run folders of that CI run).
 
 ## Documents
 
