@@ -313,7 +313,7 @@ Each corner of a clock pulse is a breakpoint, after which ngspice takes one tent
 
 Coil common mode ringing while IREF was absent
 ----------------------------------------------
-chain_iref_late spent 40,600 of its 51,671 time points between 0.1 and 0.3 ms, at steps of 3 to 8 ns, and took 492 s of processor time at tt_027C_1v80, 332 s of it in the first 0.4 ms. Raising gmin, a 1 GOhm pull-down on the replica gate, KLU and a trickle of 0.5 nA into IREF changed little, and Gear integration cut the points but not the Newton iterations. A 10 GOhm shunt on every node (rshunt) cut the same stretch from 161 s to 4 s, and a run without the carrier amplifier took 1.5 s, so the cause was a node near the amplifier's inputs that nothing loaded. The coil's inductance resonates in common mode with the capacitance at INP, INN and VCM near 40 MHz. With no bias only junction leakage loads VCM, and an AC run at VCM gave a 10 MOhm peak at 41.8 MHz with IREF at zero (3.6 MOhm at 39.9 MHz with IREF at 20 nA). The trapezoidal rule rang on that mode, and the step stayed near a tenth of its period. The bias block now loads VCM with 200 kOhm of res_high_po in series with a 0.5 pF MIM capacitor, which holds the peak near 200 kOhm in both states and draws no DC current. chain_iref_late at tt_027C_1v80 then took 12,303 points and 276 s, with T_up 90.042 against 90.032 us and T_tail 91.902 against 91.895 us, and chain_powerup 310 s against 376 s, with T_up 89.996 against 89.830 us. At ss_000C_1v62 and ff_070C_1v98 T_up and T_tail of both decks moved by 0.07 us at most, and chain_iref_late at ss_000C_1v62, which had not finished within sign-off's 30 minutes before the change, finished in both clean-clone CI runs after it. The IREF-loss decks now use KLU as the carrier benches do. Their wake counts held, and T_up at tt_027C_1v80 moved by 0.01 us.
+chain_iref_late spent 40,600 of its 51,671 time points between 0.1 and 0.3 ms, at steps of 3 to 8 ns, and took 492 s of processor time at tt_027C_1v80, 332 s of it in the first 0.4 ms. In runs of its first 0.4 ms at tt_027C_1v80 (332 s), a trickle of 0.5 nA into IREF (437 s) and a 1 GOhm pull-down on the replica gate (416 s) did not help, gmin at 1e-11 ran longer than the base run and was stopped, and Gear integration took 144 s at 23 Newton iterations a point. In runs of the first 0.25 ms with the schematic amplifier and no correlators (161 s), a 10 GOhm shunt on every node (rshunt) took 4 s and the same run without the carrier amplifier 1.5 s, so the cause lay at the amplifier. The coil's inductance resonates in common mode with the capacitance at INP, INN and VCM near 40 MHz. With no bias only junction leakage loads VCM, and an AC run at VCM gave a 10 MOhm peak at 41.8 MHz with IREF at zero (3.6 MOhm at 39.9 MHz with IREF at 20 nA). The trapezoidal rule rang on that mode, and the step stayed at a third to a tenth of its 25 ns period. The bias block now loads VCM with 200 kOhm of res_high_po in series with a 0.5 pF MIM capacitor, which holds the peak near 200 kOhm in both states and draws no DC current. chain_iref_late at tt_027C_1v80 then took 12,303 points and 276 s, with T_up 90.042 against 90.032 us and T_tail 91.902 against 91.895 us, and chain_powerup 310 s against 376 s, with T_up 89.996 against 89.830 us. At ss_000C_1v62 and ff_070C_1v98 T_up and T_tail of both decks moved by 0.07 us at most, and chain_iref_late at ss_000C_1v62, which had not finished within sign-off's 30 minutes before the change, finished in both clean-clone CI runs after it. The IREF-loss decks now use KLU as the carrier benches do. In chain_iref_step and chain_iref_slow the wake counts held, and T_up at tt_027C_1v80 moved by 0.04 us at most.
 
 Unconverged steps at the start of the supply ramp
 -------------------------------------------------

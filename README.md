@@ -176,7 +176,7 @@ Every bench is a plain ngspice deck in benches/, and each figure names its netli
 Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons and best figures.
 
 A clean clone's `.ci/run` (build, tests, both configurations) took 32 min 45 s on eight cores and 208.0 core-minutes of processor time (user 12,263 s and system 218 s, from /usr/bin/time), against an aim of 80 core-minutes that it misses, and a second run of the same circuit and decks 27 min 20 s and 183.1 core-minutes.
-The machine of that run is slower than the one on which a clean-clone run of the release before VCM was damped took 14 min 40 s and 99.0 core-minutes: chain_3mv at tt_027C_1v80 alone took 157 to 160 s of analysis there against 50.7 s (doc/failures.rst, "Correlator clocks as sines"), and model_wake 1,056 s against 733 s. Single runs of one deck on it varied by about 30 %.
+The machine of that run is slower than the one on which a clean-clone run of the release before VCM was damped took 14 min 40 s and 99.0 core-minutes: chain_3mv at tt_027C_1v80 alone took 157 to 160 s of analysis on the slower machine against 50.7 s on the other (doc/failures.rst, "Correlator clocks as sines"), and model_wake 1,056 s against 733 s. Single runs of one deck on it varied by about 30 %.
 On that machine the circuit and decks before the damping took 492 and 922 s for chain_iref_late alone at tt_027C_1v80 and ff_070C_1v98, and did not finish within sign-off's 30 minutes at ss_000C_1v62, because the coil rang in common mode while IREF was absent (doc/failures.rst). With VCM damped and the power-up decks at a vntol of 10 uV, chain_iref_late takes 176 s alone at tt_027C_1v80 and 291 to 399 s inside the CI run, where up to 16 processes share the eight cores.
 The carrier benches now take the largest share, because each resolves the carrier at 0.2 us through the extracted amplifier, about 6.6 ms of processor time a time point (chain_3mv, 24,201 points at tt_027C_1v80), and the eleven chain_3mv runs took about 42 of the run's 214 summed wall-minutes of benches (run folders of that CI run).
 
