@@ -5,7 +5,7 @@ bourn-wake is an always-on 125 kHz wake-up receiver for wearable and implant SoC
 A centre-tapped pickup coil outside the core receives an on-off-keyed field at 4 kb/s.
 A two-stage current-bleeding amplifier, an envelope detector and a continuous-time slicer turn the field into a data signal, and a correlator clocked at 16 kHz pulses WAKE once for each 16-chip wake word.
 The RANGE pin selects high gain for weak fields and low gain for strong near fields, and the two input spans overlap.
-The analog supply draws 0.43 uA at typical.
+The analog supply draws 0.381 uA in the high range at tt_027C_1v80 (chain_idle, extracted amplifier).
 
 Block diagram
 -------------
@@ -81,10 +81,12 @@ Operating conditions
      - Value
    * - VDDA, VDDD
      - 1.62 to 1.98 V, VDDD equal to VDDA
+   * - supply ramp
+     - 100 us for the power-up figures (slower ramps under Power-up)
    * - temperature
      - 0 to 70 C
    * - IREF
-     - 20 nA
+     - 20 nA, settling without overshoot
    * - CLK
      - 16 kHz (62.5 us), four samples a chip
    * - coil
@@ -558,6 +560,9 @@ A carrier chip that arrives during the hold is lost, and the correlator's one al
      - 1, 1, 1
 
 A word whose first carrier chip arrives 0.9 ms or more after IREF reaches 20 nA wakes once at every phase at the three corners.
+These figures hold for the 100 us ramp.
+With the supplies, RANGE and IREF ramped together over 5 ms, DATA pulses high before the first word at ss_000C_1v62, and on a mismatch sample there the word whose first carrier comes 1.15 ms after the ramp is lost.
+A later word wakes.
 At 0.4 ms after IREF (a start of 1.0 ms with IREF late) the word is missed at tt_027C_1v80 and ff_070C_1v98, where the hold swallows more than one chip.
 No correlator pulses WAKE before the word in any of these runs.
 DATA lies below a tenth of VDDD from the start of the ramp at tt_027C_1v80 and ss_000C_1v62, and from 27.8 us at ff_070C_1v98 (data_quiet_us of chain_measure.py).
@@ -569,6 +574,9 @@ Four losses of IREF, each starting from settled supplies and bias at 0.25 ms, ar
 In each, DATA has no rising edge from the start of the fall to the word's first carrier, no correlator pulses WAKE before the word, and the word, whose first carrier comes 1.1 ms after IREF is back, wakes once.
 In runs with no word the hold starts 0.3 ms into a 1 ms fall and 2.5 to 3.0 ms into a 10 ms fall.
 While IREF is absent the replica followers of the detector conduct, because their gate is lifted by its coupling to VDDA and nothing pulls it down without IRES, and the analog supply draws about 9 uA (chain_iref_late before IREF arrives, tt_027C_1v80, extracted amplifier). The hold keeps SLICE and DATA low meanwhile.
+
+A reference that overshoots at start trips the monitor once it settles: with IREF at 30 nA for 0.5 ms, the word whose first carrier comes 1.15 ms after IREF settles is lost at tt_027C_1v80 and ff_070C_1v98.
+A step of IREF to 80 % gives one DATA pulse at tt_027C_1v80.
 
 Receiver model
 --------------

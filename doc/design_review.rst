@@ -386,4 +386,8 @@ Figures are from ``signoff sim signoff/wake.toml`` on the extracted carrier ampl
      - moderate
      - The stack is switched off at its source by a pfet on RANGE in the high range, and the dump switch and the bias block's range inverter are gone. The dump was added because an open drain pulled the gate line when it came back on (doc/failures.rst), and a source switch was expected to do the same, but range_toggle shows the idle ENV - REF excursion moved by 0.1 mV or less.
      - chain_idle: 0.4261 uA before, 0.3809 uA after (tt). range_toggle, idle ENV - REF from -2.54 to +1.40, -1.46 to +3.42 and -3.52 to +1.25 mV before, -2.54 to +1.29, -2.32 to +3.50 and -3.53 to +1.04 mV after, with no DATA edge and one wake at every corner. burst_recovery wakes once at ss and ff. make headroom: the low-range detector current is read in the low range alone, with margins of 423 and 851 mV at ss_000C_1v62 and ff_070C_1v98.
-
+   * - D1
+     - Power-up figures read as holding for any supply ramp and any start of IREF.
+     - moderate
+     - The datasheet states the 100 us ramp, IREF settling without overshoot, and the failing cases.
+     - None: a change to the datasheet alone.

@@ -57,7 +57,7 @@ The project adds its own rows, from the design review.
 | idle_margin: trip point above idle ENV - REF, 20 samples | 0 mV at least | 2.32 to 7.14 | | | det_slicer_offset |
 | wake_3mv_mismatch: wakes at 3 mV, 8 samples | exactly 1 | 1 in every sample | | | chain_3mv |
 | supply_step_idle: DATA edges as idle VDDA steps 50 mV each way in 1 us | 0 | 0 | 0 | 0 | supply_step |
-| powerup_wake, powerup_early: wakes for the word 1.15 ms after VDDA, VDDD and IREF ramp up together, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
+| powerup_wake, powerup_early: wakes for the word 1.15 ms after VDDA, VDDD and IREF ramp up together in 100 us, and before it | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_powerup |
 | iref_late_wake, iref_late_early: the same with IREF 1 ms late | exactly 1, 0 | 1, 0 | 1, 0 | 1, 0 | chain_iref_late |
 | iref_step_idle, iref_step_wake, iref_step_early: DATA edges from a fall of IREF to zero in 10 us until the word, wakes for the word 1.1 ms after IREF returns, and before it | 0, exactly 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | chain_iref_step |
 | iref_drop_idle, iref_drop_wake, iref_drop_early: the same for a linear fall over 1 ms | 0, exactly 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | chain_iref_drop |
@@ -91,7 +91,7 @@ Its figures beyond the rows above come from make targets outside CI, with nomina
 | analog current, idle, high range | 0.381 uA | 0.379 uA | 0.413 uA | make current (chain_idle) |
 | analog current, idle, low range | 0.617 uA | 0.613 uA | 0.649 uA | make current (chain_idle_low) |
 | idle VDDA steps run with no DATA edge, 1 us edges | +-180 mV | +360 mV | -360 mV | make supply-steps (supply_step) |
-| earliest word start that wakes after the supplies ramp, IREF with them (0.5 to 2 ms run, first-release bias monitor) | 0.5 ms | 0.5 ms | 0.5 ms | make powerup-start (chain_powerup) |
+| earliest word start that wakes after the supplies ramp in 100 us, IREF with them (0.5 to 2 ms run, first-release bias monitor) | 0.5 ms | 0.5 ms | 0.5 ms | make powerup-start (chain_powerup) |
 | the same with IREF 1 ms late (first-release bias monitor) | 1.5 ms | 1.0 ms | 1.5 ms | make powerup-start (chain_iref_late) |
 
 The drawn carrier amplifier takes 16,900 um2, and the bias block, detector and slicer hold 14,754 um2 of device area together (`make device-area`), most of it MIM capacitors.
