@@ -563,6 +563,7 @@ A word whose first carrier chip arrives 0.9 ms or more after IREF reaches 20 nA 
 These figures hold for the 100 us ramp.
 With the supplies, RANGE and IREF ramped together over 5 ms, DATA pulses high before the first word at ss_000C_1v62, and on a mismatch sample there the word whose first carrier comes 1.15 ms after the ramp is lost.
 A later word wakes.
+No bench of the project runs this ramp, so the case is not rerun.
 At 0.4 ms after IREF (a start of 1.0 ms with IREF late) the word is missed at tt_027C_1v80 and ff_070C_1v98, where the hold swallows more than one chip.
 No correlator pulses WAKE before the word in any of these runs.
 DATA lies below a tenth of VDDD from the start of the ramp at tt_027C_1v80 and ss_000C_1v62, and from 27.8 us at ff_070C_1v98 (data_quiet_us of chain_measure.py).
@@ -577,6 +578,7 @@ While IREF is absent the replica followers of the detector conduct, because thei
 
 A reference that overshoots at start trips the monitor once it settles: with IREF at 30 nA for 0.5 ms, the word whose first carrier comes 1.15 ms after IREF settles is lost at tt_027C_1v80 and ff_070C_1v98.
 A step of IREF to 80 % gives one DATA pulse at tt_027C_1v80.
+No bench of the project runs these references, so the cases are not rerun.
 
 Receiver model
 --------------
